@@ -1,0 +1,88 @@
+* ----------------------------------------------------------------------------
+* cdac.sp : split capacitor DAC with unit bridge, both halves
+* ----------------------------------------------------------------------------
+* Cu is one cap_cmim of 3.2 x 3.2 um (15.9 fF). Its 10.2 um2 give a unit
+* sigma of 0.31 %, so the worst major transition (32 Cu against 31 Cu and
+* the sub-array) has a DNL sigma of 0.2 LSB.
+* PLUS is the MIM top plate, MINUS the Metal5 bottom plate. Every array
+* capacitor has PLUS on the top-plate node, so the bottom plate's substrate
+* load falls on the driven node. The bridge has MINUS on tp, so its
+* bottom-plate load lands on the large tp node and not on yp.
+
+.subckt cdac tp tn yp yn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd
++ bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd vss
+Xp tp yp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd vss cdac_half
+Xn tn yn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd vss cdac_half
+.ends cdac
+
+* ---- One half ---------------------------------------------------------------
+.subckt cdac_half top sub b8 b7 b6 b5 b4 b3 b2 b1 b0 bc bd vss
+
+* main array on the top plate, 32 16 8 4 2 1 Cu and branch c
+Xb8a top b8 cdac_unit8
+Xb8b top b8 cdac_unit8
+Xb8c top b8 cdac_unit8
+Xb8d top b8 cdac_unit8
+Xb7a top b7 cdac_unit8
+Xb7b top b7 cdac_unit8
+Xb6a top b6 cdac_unit8
+Xb5a top b5 cap_cmim w=3.2u l=3.2u
+Xb5b top b5 cap_cmim w=3.2u l=3.2u
+Xb5c top b5 cap_cmim w=3.2u l=3.2u
+Xb5d top b5 cap_cmim w=3.2u l=3.2u
+Xb4a top b4 cap_cmim w=3.2u l=3.2u
+Xb4b top b4 cap_cmim w=3.2u l=3.2u
+Xb3a top b3 cap_cmim w=3.2u l=3.2u
+Xca  top bc cap_cmim w=3.2u l=3.2u
+
+* bridge of one Cu, in place of the ideal 16/15 Cu
+Xbridge sub top cap_cmim w=3.2u l=3.2u
+
+* sub-array of 2Cu units (4 2 1) and the 2Cu dummy, never sampling
+Xb2a sub b2 cdac_unit8
+Xb1a sub b1 cap_cmim w=3.2u l=3.2u
+Xb1b sub b1 cap_cmim w=3.2u l=3.2u
+Xb1c sub b1 cap_cmim w=3.2u l=3.2u
+Xb1d sub b1 cap_cmim w=3.2u l=3.2u
+Xb0a sub b0 cap_cmim w=3.2u l=3.2u
+Xb0b sub b0 cap_cmim w=3.2u l=3.2u
+Xbda sub bd cap_cmim w=3.2u l=3.2u
+Xbdb sub bd cap_cmim w=3.2u l=3.2u
+
+* ---- Estimated wire loads -----------------------------------------------------
+* top plate: about 300 um of shared route, comparator gate and top switch
+Ctop   top vss 40f
+* sub node: a short shielded route inside the 3 fF budget (the top switch
+* drain adds about 0.3 fF)
+Csub   sub vss 2.2f
+* coupling that adds to the bridge (0.39 LSB per fF) and to the sub bits
+Ctopsub top sub 0.2f
+Ctopb2 top b2 0.05f
+Ctopb1 top b1 0.05f
+Ctopb0 top b0 0.05f
+* bottom plates: 2 fF of route per branch and 0.2 fF per unit to substrate
+Cb8 b8 vss 8.4f
+Cb7 b7 vss 5.2f
+Cb6 b6 vss 3.6f
+Cb5 b5 vss 2.8f
+Cb4 b4 vss 2.4f
+Cb3 b3 vss 2.2f
+Cbc bc vss 2.2f
+Cb2 b2 vss 3.6f
+Cb1 b1 vss 2.8f
+Cb0 b0 vss 2.4f
+Cbd bd vss 2.4f
+.ends cdac_half
+
+* ---- Eight units in parallel --------------------------------------------------
+* Each unit is its own instance, so each draws its own mismatch.
+.subckt cdac_unit8 top bot
+Xu1 top bot cap_cmim w=3.2u l=3.2u
+Xu2 top bot cap_cmim w=3.2u l=3.2u
+Xu3 top bot cap_cmim w=3.2u l=3.2u
+Xu4 top bot cap_cmim w=3.2u l=3.2u
+Xu5 top bot cap_cmim w=3.2u l=3.2u
+Xu6 top bot cap_cmim w=3.2u l=3.2u
+Xu7 top bot cap_cmim w=3.2u l=3.2u
+Xu8 top bot cap_cmim w=3.2u l=3.2u
+.ends cdac_unit8

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# dc.py : code error of the last conversion in a dc run
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 2.0
+BITS = 10
+CODE_NAMES = [f"v(code{bit})" for bit in range(BITS - 1, -1, -1)]
+NODE_NAMES = ["tp", "tn", "yp", "yn"]
+
+
+class BadRun(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadRun(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadRun(f"{path} holds no waveform")
+    names = lines[0]
+    try:
+        values = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise BadRun(f"{path}: {error}") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise BadRun(f"{path}: rows do not match the header")
+    return {name.lower(): values[:, column] for column, name in enumerate(names)}
+
+
+def ideal_code(vdiff):
+    """The code whose bin holds vdiff, for a full scale of +-1 V."""
+    lsb = FULL_SCALE / 2**BITS
+    return min(max(math.floor((vdiff + FULL_SCALE / 2) / lsb), 0), 2**BITS - 1)
+
+
+def last_code(table, vdd):
+    """The code in the middle of the last valid pulse; at least two pulses must be seen."""
+    high = table["v(valid)"] > vdd / 2
+    rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    falls = np.flatnonzero(~high[1:] & high[:-1]) + 1
+    if len(rises) < 2:
+        raise BadRun(f"{len(rises)} valid pulses, two conversions are needed")
+    start = rises[-1]
+    ends = falls[falls > start]
+    if not len(ends):
+        raise BadRun("the last valid pulse does not end inside the run")
+    middle = (start + ends[0]) // 2
+    code = 0
+    for name in CODE_NAMES:
+        level = table[name][middle]
+        if vdd * 0.1 < level < vdd * 0.9:
+            raise BadRun(f"{name} is {level:.3f} V, between the rails, at the judged time")
+        code = 2 * code + int(level > vdd / 2)
+    return code
+
+
+def figures(table, vdd):
+    vdiff = float(np.median(table["v(vdiff_mon)"]))
+    code = last_code(table, vdd)
+    ideal = ideal_code(vdiff)
+    result = {"code": code, "ideal_code": ideal, "err_lsb": abs(code - ideal)}
+    for node in NODE_NAMES:
+        wave = next(values for name, values in table.items() if name.endswith(f".{node})"))
+        result[f"{node}_max_v"] = float(wave.max())
+        result[f"{node}_min_v"] = float(wave.min())
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        result = figures(read_table(Path(folder) / "dc.txt"), float(vdd))
+    except (BadRun, StopIteration, KeyError) as error:
+        print(f"error: {error!r}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
