@@ -25,8 +25,10 @@ Vpar vdiff_mon 0 {vdiff}
 Rpar vdiff_mon 0 1meg
 
 * ---- Clock and reset ------------------------------------------------------------
-* 3.2 MHz with 0.5 ns edges from a 50 ohm source, first rising edge at 156 ns
-Vclk clk_s 0 pulse(0 {vdd} 156.25n 0.5n 0.5n 155.75n 312.5n)
+* 3.2 MHz with 0.5 ns edges from a 50 ohm source. The clock runs during reset
+* so that the co-simulated logic, which is silent until its first input
+* event, puts out its reset state; the first conversion starts at 312.5 ns.
+Vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 100n 0 100.5n {vdd})
 Rrst rst_s rst_n 50
@@ -55,7 +57,7 @@ set noaskquit
 save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(valid) v(xadc.xcore.tp) v(xadc.xcore.tn) v(xadc.xcore.yp) v(xadc.xcore.yn)
 + v(vdiff_mon)
-tran 0.2n 9.6u
+tran 1n 9.8u
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)

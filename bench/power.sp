@@ -23,8 +23,10 @@ Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
 
 * ---- Clock and reset ------------------------------------------------------------
-* 3.2 MHz with 0.5 ns edges from a 50 ohm source, first rising edge at 156 ns
-Vclk clk_s 0 pulse(0 {vdd} 156.25n 0.5n 0.5n 155.75n 312.5n)
+* 3.2 MHz with 0.5 ns edges from a 50 ohm source. The clock runs during reset
+* so that the co-simulated logic, which is silent until its first input
+* event, puts out its reset state; the first conversion starts at 312.5 ns.
+Vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 100n 0 100.5n {vdd})
 Rrst rst_s rst_n 50
@@ -49,11 +51,11 @@ Ccode0 code0 0 2f
 Cvalid valid 0 2f
 
 * ---- Power over conversions 2 and 3 ------------------------------------------
-.meas tran idd  avg i(Vdd)  from=5156.25n to=15156.25n
-.meas tran iref avg i(Vref) from=5156.25n to=15156.25n
+.meas tran idd  avg i(Vdd)  from=5312.5n to=15312.5n
+.meas tran iref avg i(Vref) from=5312.5n to=15312.5n
 .meas tran p_vdd_uw    param='-idd*vdd*1e6'
 .meas tran p_ref_uw    param='-iref*vref*1e6'
 .meas tran p_analog_uw param='p_vdd_uw + p_ref_uw'
 
-.tran 0.2n 15.2u
+.tran 1n 15.4u
 .end

@@ -9,9 +9,11 @@
 + rst_n cmp vdd vss
 
 * ---- Control buffers ----------------------------------------------------------
-* sampling gates: 2 x 7 TG gates, so the strongest buffer
+* Each TG gate line carries about 200 fF. Both come from the logic's smp in
+* parallel and with equal drive, so the NMOS and PMOS halves turn on together
+* and their gate charge cancels on the bottom plates.
 Xbsmp  smp_i   smp     vdd vss sg13g2_buf_4
-Xbsmpn smp_ni  smp_i   vdd vss sg13g2_inv_2
+Xbsmpn smp_ni  smp     vdd vss sg13g2_inv_4
 Xbtop  topr_i  topr_n  vdd vss sg13g2_buf_2
 Xbhold hold_i  hold    vdd vss sg13g2_buf_2
 Xbclkc clkc_i  clkc    vdd vss sg13g2_buf_4

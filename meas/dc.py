@@ -42,8 +42,9 @@ def ideal_code(vdiff):
     return min(max(math.floor((vdiff + FULL_SCALE / 2) / lsb), 0), 2**BITS - 1)
 
 
-def last_code(table, vdd):
-    """The code in the middle of the last valid pulse; at least two pulses must be seen."""
+def last_conversion(table, vdd):
+    """Sample indices of the judged conversion: from the end of the previous
+    valid pulse to the end of the last one. At least two pulses must be seen."""
     high = table["v(valid)"] > vdd / 2
     rises = np.flatnonzero(high[1:] & ~high[:-1]) + 1
     falls = np.flatnonzero(~high[1:] & high[:-1]) + 1
@@ -51,12 +52,16 @@ def last_code(table, vdd):
         raise BadRun(f"{len(rises)} valid pulses, two conversions are needed")
     start = rises[-1]
     ends = falls[falls > start]
-    if not len(ends):
+    before = falls[falls < start]
+    if not len(ends) or not len(before):
         raise BadRun("the last valid pulse does not end inside the run")
-    middle = (start + ends[0]) // 2
+    return before[-1], start, ends[0]
+
+
+def code_at(table, vdd, index):
     code = 0
     for name in CODE_NAMES:
-        level = table[name][middle]
+        level = table[name][index]
         if vdd * 0.1 < level < vdd * 0.9:
             raise BadRun(f"{name} is {level:.3f} V, between the rails, at the judged time")
         code = 2 * code + int(level > vdd / 2)
@@ -65,11 +70,12 @@ def last_code(table, vdd):
 
 def figures(table, vdd):
     vdiff = float(np.median(table["v(vdiff_mon)"]))
-    code = last_code(table, vdd)
+    begin, start, end = last_conversion(table, vdd)
+    code = code_at(table, vdd, (start + end) // 2)
     ideal = ideal_code(vdiff)
     result = {"code": code, "ideal_code": ideal, "err_lsb": abs(code - ideal)}
     for node in NODE_NAMES:
-        wave = next(values for name, values in table.items() if name.endswith(f".{node})"))
+        wave = next(values for name, values in table.items() if name.endswith(f".{node})"))[begin:end]
         result[f"{node}_max_v"] = float(wave.max())
         result[f"{node}_min_v"] = float(wave.min())
     return result

@@ -72,14 +72,25 @@ def test_bit_order_msb_first(tmp_path):
     assert dc.figures(dc.read_table(tmp_path / "dc.txt"), VDD)["code"] == 513
 
 
-@pytest.mark.parametrize("peak_first", [True, False])
-def test_node_peaks_either_order(tmp_path, peak_first):
-    tp = np.linspace(0.2, 1.1, 400)
-    write_run(tmp_path, [1, 2], 0.0, tp=tp if peak_first is False else tp[::-1])
+@pytest.mark.parametrize("rising", [True, False])
+def test_node_peaks_in_judged_conversion_either_order(tmp_path, rising):
+    # the judged conversion runs from sample 100 (end of the first valid pulse) to 250
+    inside = np.linspace(0.2, 1.1, 150)
+    tp = np.full(400, 0.6)
+    tp[100:250] = inside if rising else inside[::-1]
+    write_run(tmp_path, [1, 2], 0.0, tp=tp)
     result = dc.figures(dc.read_table(tmp_path / "dc.txt"), VDD)
     assert result["tp_max_v"] == pytest.approx(1.1)
     assert result["tp_min_v"] == pytest.approx(0.2)
     assert result["tn_max_v"] == pytest.approx(0.5)
+
+
+def test_start_up_peak_is_not_judged(tmp_path):
+    tp = np.full(400, 0.9)
+    tp[10] = 1.8
+    tp[300] = 1.7
+    write_run(tmp_path, [1, 2], 0.0, tp=tp)
+    assert dc.figures(dc.read_table(tmp_path / "dc.txt"), VDD)["tp_max_v"] == pytest.approx(0.9)
 
 
 def test_script_prints_figures(tmp_path):

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# Makefile : build, conversion run and tests of sar10
+# ----------------------------------------------------------------------------
+
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all convert test pytest signoff clean
+all: logic
+
+include logic/logic.mk
+
+# ---- Main job: the eight DC inputs at typical ---------------------------------
+convert: logic
+	signoff sim signoff/sar10.toml dc --corner tt
+	python3 -m meas.codes build/signoff/sar10.sim.dc/spec/values.csv
+
+# ---- Tests ------------------------------------------------------------------
+# pytest exits with 5 when it collects nothing, which is no failure here.
+test: logic pytest signoff
+
+pytest:
+	python3 -m pytest -q tests || [ $$? -eq 5 ]
+
+signoff: logic
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

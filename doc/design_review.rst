@@ -1,0 +1,115 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : findings of the design reviews and their cover
+.. ----------------------------------------------------------------------------
+
+================================
+sar10 design review findings
+================================
+
+1. Findings
+===========
+
+The plan was reviewed before design by reviewers who were given only the
+specification and the plan. Each finding below was shown with a failing case,
+and each is closed by a change to the plan or the circuit and covered by a
+bench, a row or a later run. A cover that belongs to later work is listed in
+signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a sampling sub-array and only the lower side rising, yp and yn
+       climb to 1.35 to 1.8 V at 1.08 V, the yp reset PMOS conducts and codes
+       drop.
+     - high
+     - The sub-array and dummy never sample. They are held at vref while
+       tracking and dropped to vss at r4, and a 1 Cu branch c on the main
+       array samples and is held at vss.
+     - dc bench prints the highest and lowest level of tp, tn, yp and yn at
+       every corner (rows codes_typ and codes_corners).
+   * - R2
+     - A NAND SR latch sees its forbidden input when both double-tail outputs
+       fall in reset, and the decision races the reset.
+     - high
+     - NOR SR latch that holds while both outputs are low, cleared by rst_n,
+       and read by the logic half a clock after the comparator fired.
+     - cmp_speed reads cmp after the comparator has returned to reset (row
+       cmp_resolve); dc at every corner.
+   * - R3
+     - A TG sized only for 20 kohm at mid-rail is near 4 kohm at the rails,
+       and the signal-dependent resistance gives about 1.9 mV rms of
+       distortion at 100 kHz (51 dB).
+     - high
+     - On-resistance kept within a 2 kohm spread over 0 to 1.0 V at ss, 1.08
+       V, -40 C, and the model adds the tracking error from the measured curve.
+     - sw_ron prints the spread beside the locked mid-rail figure (row
+       switch_ron). The spread has no locked row and the model that uses it
+       is not built yet (pending).
+   * - R4
+     - At 1.08 V, ff, 85 C the top-plate reset PMOS is 80 mV past off and its
+       leakage moves a code by up to 0.4 LSB over the 3.1 us hold.
+     - medium
+     - Narrow top switches at least 0.5 um long; the comparator's gate
+       leakage is counted.
+     - Hold-droop run among the crossings, outside CI (not run yet, pending).
+   * - R5
+     - The MSB is decided at 0.55 V common mode and the LSBs near 1.0 V. An
+       offset change above 1.76 mV between them removes code 511 or 512.
+     - medium
+     - Design target of 0.3 mV sigma for the change, measured with the same
+       seeds at both common modes; fallback is a redundant decision in the
+       spare clocks.
+     - cmp_offset and cmp_speed at 0.55 V and 1.0 V common mode (rows
+       cmp_offset_sigma and cmp_resolve); the model's common-mode dependent
+       offset is not built yet (pending).
+   * - R6
+     - An untrimmed offset moves every threshold by Vos / k, so a full-scale
+       sine clips on one side (51.6 dB at 10 mV).
+     - high
+     - SNDR is taken at -0.5 dBFS, as the median over 200 mismatch instances.
+     - Model SNDR row and a model test with a known offset (model not built
+       yet, pending).
+   * - R7
+     - The bridge error was under-budgeted and the yp parasitic left out.
+       16 fF on yp gives 55.7 dB and 0.79 LSB INL.
+     - medium
+     - The error equation carries the dummy and the yp parasitic, yp is held
+       under 3 fF and the budget carries 0.55 mV.
+     - Error budget note; cdac_step bench (row bridge_step); the extracted
+       array in the dc bench is later work (pending).
+   * - R8
+     - The comparator noise was budgeted at 0.55 V common mode, but the
+       finest decisions are made near 1.0 V where the input pair's gm/I is
+       lowest, about 1.8 times the noise.
+     - medium
+     - The .noise estimate is taken at vref less 1 LSB, 1.08 V, ss, 85 C, and
+       the comparator is sized there for 0.30 mV.
+     - Noise bench feeding the model (not built yet, pending).
+   * - R9
+     - The settling bound of 40 ns is broken at its own corner with cap wcs
+       (41 ns), and the top-switch resistance was not counted.
+     - low
+     - The bound is 94 ns for 8.3 time constants in 781 ns, with both
+       switches and cap wcs.
+     - dc bench at every corner (row codes_corners).
+   * - R10
+     - Coupling from tp to yp adds to the 1 Cu bridge at 0.39 LSB per fF.
+       At 3 fF the main-LSB DNL is -0.75 LSB and above about 3.6 fF the step
+       is negative, so codes are missing in every part, while a dc run still
+       passes within 1 LSB. Coupling from tp to a sub bottom plate costs 0.50
+       LSB per fF.
+     - high
+     - Both couplings are in the error equation. The array holds tp-yp
+       coupling under 0.5 fF and each tp to sub-bit coupling under 0.1 fF,
+       and the model's SNDR and missing-code runs take the extracted values.
+     - cdac_step sweeps an added coupling of 0 to 4 fF (schematic, tt:
+       -0.07, -0.46, -0.84 and -1.21 LSB at 1 to 4 fF) and holds the
+       main-LSB step in row bridge_step at every corner. The extracted
+       couplings and the model are later work (pending).

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# sw_ron.py : spread of the sampling gate resistance over the input
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWEEP_FILE = "sw_ron_sweep.txt"
+RANGE = (0.0, 1.0)
+LARGEST_STEP = 0.05
+EDGE = 1e-6
+
+
+class BadRun(Exception):
+    pass
+
+
+def read_sweep(path):
+    """Input voltage and resistance in ohms from the deck's two-column wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadRun(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if lines and lines[0] == ["v-sweep", "ron_ohm"]:
+        lines = lines[1:]
+    if not lines:
+        raise BadRun(f"{path} holds no sweep")
+    if any(len(fields) != 2 for fields in lines):
+        raise BadRun(f"{path}: every row must hold vin and ron_ohm")
+    try:
+        values = np.array(lines, dtype=float)
+    except ValueError as error:
+        raise BadRun(f"{path}: {error}") from None
+    return values[:, 0], values[:, 1]
+
+
+def figures(vin, ron):
+    """Largest, smallest and spread of the resistance over 0 to 1.0 V, in kohm."""
+    vin = np.asarray(vin, dtype=float)
+    ron = np.asarray(ron, dtype=float)
+    if vin.shape != ron.shape or vin.ndim != 1 or len(vin) < 2:
+        raise BadRun("the sweep needs at least two points of vin and ron")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(ron))):
+        raise BadRun("the sweep holds a value that is not finite")
+    if np.any(ron <= 0):
+        raise BadRun("a resistance is zero or negative")
+    if np.any(np.diff(vin) <= 0):
+        raise BadRun("vin does not rise monotonically")
+    if vin[0] > RANGE[0] + EDGE or vin[-1] < RANGE[1] - EDGE:
+        raise BadRun(f"the sweep covers {vin[0]:g} to {vin[-1]:g} V, not {RANGE[0]:g} to {RANGE[1]:g} V")
+    if np.max(np.diff(vin)) > LARGEST_STEP + EDGE:
+        raise BadRun(f"a step of {np.max(np.diff(vin)):g} V is coarser than {LARGEST_STEP:g} V")
+
+    inside = (vin >= RANGE[0] - EDGE) & (vin <= RANGE[1] + EDGE)
+    vin, ron = vin[inside], ron[inside] / 1e3
+    peak = int(np.argmax(ron))
+    return {
+        "ron_spread_kohm": float(ron[peak] - ron.min()),
+        "ron_max_kohm": float(ron[peak]),
+        "ron_min_kohm": float(ron.min()),
+        "ron_peak_vin_v": float(vin[peak]),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("sw_ron: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        result = figures(*read_sweep(Path(folder) / SWEEP_FILE))
+    except BadRun as error:
+        print(f"sw_ron: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
