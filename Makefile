@@ -10,9 +10,9 @@ all: logic
 include logic/logic.mk
 
 # ---- Main job: the eight DC inputs at typical ---------------------------------
+# signoff sim prints each input's code, ideal code and error.
 convert: logic
 	signoff sim signoff/sar10.toml dc --corner tt
-	python3 -m meas.codes build/signoff/sar10.sim.dc/spec/values.csv
 
 # ---- Tests ------------------------------------------------------------------
 # pytest exits with 5 when it collects nothing, which is no failure here.

@@ -21,7 +21,7 @@ VD    vin bot 10m
 * ---- Gate drive from kit buffers, closed -----------------------------------
 RSMP  vdd smp_a 10k
 XBSMP smp   smp_a vdd 0 sg13g2_buf_4
-XBSMN smp_n smp_a vdd 0 sg13g2_inv_2
+XBSMN smp_n smp_a vdd 0 sg13g2_inv_4
 
 * ---- Gates under test, loaded by the tri-state drivers, disabled -----------
 RLOW  low_a 0 10k

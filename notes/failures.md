@@ -1,0 +1,41 @@
+# sar10 design failures
+
+Each entry gives what failed, its cause and its fix, in the order met.
+
+## 1. Logic outputs garbled above bit 30 in co-simulation
+
+smp copied code0, hold copied valid and topr_n stuck high in the first
+co-simulation of the SAR logic. ngspice 45's Verilator shim reads each output
+bit with a shift of a plain int, so bits 31 to 33 of the 34-bit output vector
+were wrong. The logic build copies the shim into build/logic and widens the
+shift to 64 bits before vlnggen compiles it, and fails if an old shift is
+left. The check of the sequence then gave no mismatch at 1.08, 1.2 and 1.32 V.
+
+## 2. yp and yn rose to 1.84 V at the first conversion
+
+In the first dc run at tt, yp and yn reached 1.84 V at r1 of the first
+conversion after reset, 0.6 V above the supply. The reset state held the
+sub-array and dummy low, so their first rise to vref at r1 pushed yp up by
+16/17 V while the narrow yp reset switch (about 75 kohm) held it. The
+co-simulated logic is also silent until its first input event, so the reset
+state did not reach the array at all before the first clock edge. Reset now
+holds the tracking state of the array (TGs closed, top plates and sub-array at
+vref), and the dc and power benches run the clock during reset. The dc run
+then gave 1.037 V as the highest level of yp over the judged conversion.
+
+## 3. tp and tn spiked to 1.37 V at each r1
+
+At the start of each later conversion, tp and tn rose together to 1.34 and
+1.37 V for about half a nanosecond. smp_n came from an inv_2 behind the smp
+buffer, so the NMOS halves of the sampling TGs (about 200 fF of gate per
+input) turned on first, onto bottom plates left floating by the disabled
+drivers. smp_n now comes from an inv_4 driven from the logic's smp in
+parallel with the buf_4 for smp, so both halves switch together. The highest
+level of tp in the dc run fell to 1.074 V.
+
+## 4. One dc run took 2 min 46 s of CPU
+
+The first dc run exceeded the 2 CPU minute budget of one conversion run. The
+transient step of 0.2 ns also capped the largest time step at 0.2 ns, which
+gave 52,900 points over 9.6 us. With a 1 ns step the run took 74 s at tt with
+the same code.
