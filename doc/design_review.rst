@@ -10,9 +10,11 @@ sar10 design review findings
 ===========
 
 The plan was reviewed before design by reviewers who were given only the
-specification and the plan. Each finding below was shown with a failing case,
-and each is closed by a change to the plan or the circuit and covered by a
-bench, a row or a later run. A cover that belongs to later work is listed in
+specification and the plan (R1 to R9), and again later from the same two
+documents (R10). R11 was found in the first transistor-level runs. Each
+finding below was shown with a failing case. Each is closed by a change to
+the plan or the circuit and covered by a bench, a row or a later run, or it
+is marked open. A cover that belongs to later work is listed in
 signoff/pending until it exists.
 
 .. list-table::
@@ -113,3 +115,17 @@ signoff/pending until it exists.
        -0.07, -0.46, -0.84 and -1.21 LSB at 1 to 4 fF) and holds the
        main-LSB step in row bridge_step at every corner. The extracted
        couplings and the model are later work (pending).
+   * - R11
+     - At r1 the bottom plates move from their end-of-conversion levels to
+       the new input through the TGs faster (about 11 ns with the 10 kohm
+       source) than the narrow top switches (about 34 ns) hold tp at vref.
+       After a full-scale step between two samples, as a near-Nyquist sine
+       gives, tp rose to 1.48 V at ss, 1.08 V, -40 C, 0.4 V above the
+       supply (scratch run of the dc bench with a stepped input, schematic).
+     - medium
+     - None yet. Widening the top switches is held back by the leakage of
+       R4, and a slower input path by the settling bound of R9. A reset of
+       the top plates from below vref before r1 would keep tp under about
+       1.09 V by a first-order estimate, and needs a review of its own.
+     - Still open and listed in signoff/pending (input_step); no bench in
+       CI yet.

@@ -1,0 +1,80 @@
+# sar10
+
+sar10 is a 10-bit, 200 kS/s fully differential successive-approximation ADC,
+delivered as hard IP on IHP SG13G2 for the bridge and capacitive sensor
+channels of a sensor hub. Each input samples onto its own half of a split
+capacitor DAC with a unit bridging capacitor and a sub-array of doubled units,
+the MSB is decided during sampling, and a double-tail dynamic comparator with
+a NOR latch drives a synchronous SAR controller in SystemVerilog. It runs from
+1.08 to 1.32 V and from -40 to 85 C, with a 3.2 MHz clock and references of 0
+and 1.0 V, so the full scale is +-1.0 V differential and 1 LSB is 1.953 mV.
+One conversion takes 16 clocks, three of them tracking.
+
+## 1. Block diagram
+
+The blocks below are one SPICE subcircuit each in `circuit/`. The logic in
+`logic/` reaches every analog block through kit standard cells simulated at
+transistor level on the analog supply.
+
+```
+ vinp ─ 10 kohm ─ sw_sample ──┐
+                  dac_driver ─┴─ bp[8:0] bpc bpd ─ cdac P ─ tp, yp ─┐
+ vinn ─ 10 kohm ─ sw_sample ──┐                                      ├─ sw_top ─ vref
+                  dac_driver ─┴─ bn[8:0] bnc bnd ─ cdac N ─ tn, yn ─┘
+                                 tn, tp ─► comparator (double tail, NOR latch) ─► cmp
+ clk, rst_n ─► sar_logic ─► code[9:0], valid
+                  └─ smp topr_n en hold clkc dp[8:0] dn[8:0] ─► kit buffers ─► blocks
+```
+
+## 2. Results
+
+The table gives each row of the specification that has a bench, with the run
+that made it. Every figure is from the schematic (estimated wire loads, no
+drawn layout yet) unless it says otherwise. Rows not met or not built are
+listed in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## 3. Set-up and use
+
+The project needs ngspice 45 with d_cosim, Verilator 5, make and a C++
+compiler, Python 3.11 with numpy and pytest, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Two commands do the
+whole set-up on a fresh machine:
+
+| command        | what it does |
+|----------------|--------------|
+| `make convert` | builds the logic library and converts the eight DC inputs of the specification at typical, printing each code against its ideal code |
+| `make test`    | runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+`signoff run signoff/sar10.toml` judges every row over the corners and the
+fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
+is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
+
+## 4. Ports
+
+The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
+
+| port          | direction | function |
+|---------------|-----------|----------|
+| vinp, vinn    | in        | differential input, 0 to 1.0 V each |
+| vref          | in        | DAC and top-plate reference, 1.0 V |
+| clk           | in        | 3.2 MHz conversion clock |
+| rst_n         | in        | asynchronous reset, low active; holds the array in tracking |
+| code9..code0  | out       | result, valid from r14 of a conversion to r14 of the next |
+| valid         | out       | high for one clock when a new code is registered |
+| vdd, vss      | supply    | 1.08 to 1.32 V |
+
+## 5. Contents
+
+| folder    | contents |
+|-----------|----------|
+| circuit/  | cdac, sw_sample, sw_top, dac_driver, comparator, sar10_core and the top sar10 |
+| logic/    | SAR logic, its co-simulation wrapper and the Verilator build |
+| bench/    | ngspice testbenches, one for each figure |
+| meas/     | measurement scripts that read a bench's run folder |
+| tests/    | tests of the measurement scripts, test cases and planted faults |
+| signoff/  | sign-off configuration, locked limits and the pending list |
+| notes/    | error budget of the array and design failures met |
+| doc/      | design review findings |
