@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test pytest signoff clean
+.PHONY: all convert test pytest signoff plots clean
 all: logic
 
 include logic/logic.mk
@@ -25,6 +25,11 @@ signoff: logic
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ---- Plots for the documents (needs matplotlib) ------------------------------
+plots: logic
+	signoff sim signoff/sar10.toml dc --corner tt --at vdiff=0.0302734375
+	python3 doc/plot_dc.py build/signoff/sar10.sim.dc/spec/dc/tt_vdiff_0.0302734375 doc/dc_tt.png
 
 clean:
 	rm -rf build

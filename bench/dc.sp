@@ -4,21 +4,24 @@ dc: the whole converter at one DC input through the sensor-bridge model
 * ----------------------------------------------------------------------------
 * Two conversions run after reset and the second is judged. The deck writes
 * the codes, valid and the four top-plate nodes to dc.txt for meas.dc.
-* One run at tt took CPU_TIME_TT of CPU time.
+* One run at tt (vdiff 0.0302734375) took 74 s of CPU time, under the
+* 2 CPU minute budget of one conversion run.
 
 .param vdiff=0.0009765625
 .param vcm=0.5
 
 * ---- Supplies and reference ---------------------------------------------------
+* Supplies, reference and inputs ramp up together over 200 ns while rst_n is
+* low, as at power-up, so the array comes up in its reset state.
 * The reference comes from a 10 ohm source, as from a reference buffer.
-Vdd  vdd_s  0 {vdd}
+Vdd  vdd_s  0 pwl(0 0 200n {vdd})
 Rdd  vdd_s  vdd 1
-Vref vref_s 0 {vref}
+Vref vref_s 0 pwl(0 0 200n {vref})
 Rref vref_s vref 10
 
 * ---- Sensor-bridge model: each input through 10 kohm --------------------------
-Vinp vinp_s 0 {vcm + vdiff/2}
-Vinn vinn_s 0 {vcm - vdiff/2}
+Vinp vinp_s 0 pwl(0 0 200n {vcm + vdiff/2})
+Vinn vinn_s 0 pwl(0 0 200n {vcm - vdiff/2})
 Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
 Vpar vdiff_mon 0 {vdiff}
@@ -30,7 +33,7 @@ Rpar vdiff_mon 0 1meg
 * event, puts out its reset state; the first conversion starts at 312.5 ns.
 Vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)
 Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 100n 0 100.5n {vdd})
+Vrst rst_s 0 pwl(0 0 250n 0 250.5n {vdd})
 Rrst rst_s rst_n 50
 
 * ---- Converter -------------------------------------------------------------------
@@ -56,12 +59,12 @@ Cvalid valid 0 2f
 set noaskquit
 save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(valid) v(xadc.xcore.tp) v(xadc.xcore.tn) v(xadc.xcore.yp) v(xadc.xcore.yn)
-+ v(vdiff_mon)
++ v(vdiff_mon) v(clk) v(xadc.xcore.clkc_i) v(xadc.xcore.smp_i) v(xadc.xcore.topr_i) v(xadc.xcore.en_i)
 tran 1n 9.8u
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0) v(valid) v(xadc.xcore.tp) v(xadc.xcore.tn) v(xadc.xcore.yp) v(xadc.xcore.yn)
-+ v(vdiff_mon)
++ v(vdiff_mon) v(clk) v(xadc.xcore.clkc_i) v(xadc.xcore.smp_i) v(xadc.xcore.topr_i) v(xadc.xcore.en_i)
 .endc
 .end

@@ -10,15 +10,17 @@ power: analog supply and reference power of sar10 at 200 kS/s
 .param vcm=0.5
 
 * ---- Supplies and reference ---------------------------------------------------
+* Supplies, reference and inputs ramp up together over 200 ns while rst_n is
+* low, as at power-up, so the array comes up in its reset state.
 * The reference comes from a 10 ohm source, as from a reference buffer.
-Vdd  vdd_s  0 {vdd}
+Vdd  vdd_s  0 pwl(0 0 200n {vdd})
 Rdd  vdd_s  vdd 1
-Vref vref_s 0 {vref}
+Vref vref_s 0 pwl(0 0 200n {vref})
 Rref vref_s vref 10
 
 * ---- Sensor-bridge model: each input through 10 kohm --------------------------
-Vinp vinp_s 0 {vcm + vdiff/2}
-Vinn vinn_s 0 {vcm - vdiff/2}
+Vinp vinp_s 0 pwl(0 0 200n {vcm + vdiff/2})
+Vinn vinn_s 0 pwl(0 0 200n {vcm - vdiff/2})
 Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
 
@@ -28,7 +30,7 @@ Rinn vinn_s vinn 10k
 * event, puts out its reset state; the first conversion starts at 312.5 ns.
 Vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)
 Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 100n 0 100.5n {vdd})
+Vrst rst_s 0 pwl(0 0 250n 0 250.5n {vdd})
 Rrst rst_s rst_n 50
 
 * ---- Converter -------------------------------------------------------------------

@@ -20,8 +20,10 @@ sub-array and dummy low, so their first rise to vref at r1 pushed yp up by
 co-simulated logic is also silent until its first input event, so the reset
 state did not reach the array at all before the first clock edge. Reset now
 holds the tracking state of the array (TGs closed, top plates and sub-array at
-vref), and the dc and power benches run the clock during reset. The dc run
-then gave 1.037 V as the highest level of yp over the judged conversion.
+vref). The dc and power benches run the clock during reset and ramp the
+supplies, reference and inputs up together over 200 ns, as at power-up, so the
+array comes up in that state. The dc run then gave 1.037 V as the highest
+level of yp, and no node left the rails from power-up on.
 
 ## 3. tp and tn spiked to 1.37 V at each r1
 
@@ -39,3 +41,13 @@ The first dc run exceeded the 2 CPU minute budget of one conversion run. The
 transient step of 0.2 ns also capped the largest time step at 0.2 ns, which
 gave 52,900 points over 9.6 us. With a 1 ns step the run took 74 s at tt with
 the same code.
+
+## 5. tp rose to 1.48 V after a full-scale input step (open)
+
+A scratch copy of the dc bench at ss, 1.08 V, -40 C stepped the input from
+-0.95 V to +0.95 V between two conversions. At r1 tp rose to 1.48 V, 0.4 V
+above the supply, for a few tens of nanoseconds. The bottom plates move to the
+new input through the 10 kohm source in about 11 ns, faster than the 0.5/1.0
+um top switch (about 34 ns) can hold tp at vref. The DC inputs of the dc rows
+never show it, but a near-Nyquist sine does. This is design review finding
+R11 and stays open in signoff/pending; its fix needs a review of its own.
