@@ -2,9 +2,9 @@
 # cmp_offset.py : comparator trip points from the cmp_offset deck
 # ----------------------------------------------------------------------------
 import math
-import os
 import sys
-from pathlib import Path
+
+from meas.runfile import BadRun, report, text_of
 
 RESULT_FILE = "cmp_offset.txt"
 TAGS = ("100", "055")
@@ -12,17 +12,11 @@ RESOLUTION_V = 0.05e-3
 EDGE = 1e-12
 
 
-class BadRun(Exception):
-    pass
-
 
 def read_trips(path):
     """{common-mode tag: (trip_v, low_v, high_v)} from the deck's file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadRun(f"{path} is missing")
     trips = {}
-    for line in path.read_text().splitlines():
+    for line in text_of(path).splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -56,18 +50,7 @@ def figures(trips):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cmp_offset: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(read_trips(Path(folder) / RESULT_FILE))
-    except BadRun as error:
-        print(f"cmp_offset: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("cmp_offset", lambda folder: figures(read_trips(folder / RESULT_FILE)))
 
 
 if __name__ == "__main__":

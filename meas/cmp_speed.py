@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # cmp_speed.py : comparator decision time from the cmp_speed deck
 # ----------------------------------------------------------------------------
-import os
 import sys
-from pathlib import Path
+
+from meas.runfile import BadRun, report, text_of
 
 RESULT_FILE = "cmp_speed.txt"
 CASES = {("055", 1): "t_pos_cm055_ns", ("055", -1): "t_neg_cm055_ns",
@@ -12,17 +12,11 @@ NO_DECISION_NS = 1000.0
 WINDOW_NS = 150.0
 
 
-class BadRun(Exception):
-    pass
-
 
 def read_cases(path):
     """{(common-mode tag, sign): (t_ns, cmp_v, vhalf_v, inside)} from the deck's file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadRun(f"{path} is missing")
     cases = {}
-    for line in path.read_text().splitlines():
+    for line in text_of(path).splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -57,18 +51,7 @@ def figures(cases):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cmp_speed: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(read_cases(Path(folder) / RESULT_FILE))
-    except BadRun as error:
-        print(f"cmp_speed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("cmp_speed", lambda folder: figures(read_cases(folder / RESULT_FILE)))
 
 
 if __name__ == "__main__":

@@ -4,9 +4,10 @@
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from meas.runfile import BadRun, report, text_of
 
 FULL_SCALE = 2.0
 BITS = 10
@@ -14,16 +15,10 @@ CODE_NAMES = [f"v(code{bit})" for bit in range(BITS - 1, -1, -1)]
 NODE_NAMES = ["tp", "tn", "yp", "yn"]
 
 
-class BadRun(Exception):
-    pass
-
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadRun(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in text_of(path).splitlines() if line.strip()]
     if len(lines) < 3:
         raise BadRun(f"{path} holds no waveform")
     names = lines[0]
@@ -81,20 +76,18 @@ def figures(table, vdd):
     return result
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
+def measure(folder):
     vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
+    if not vdd:
+        raise BadRun("SIGNOFF_VDD is not set")
     try:
-        result = figures(read_table(Path(folder) / "dc.txt"), float(vdd))
-    except (BadRun, StopIteration, KeyError) as error:
-        print(f"error: {error!r}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+        return figures(read_table(folder / "dc.txt"), float(vdd))
+    except (StopIteration, KeyError) as error:
+        raise BadRun(f"dc.txt lacks a column: {error!r}") from None
+
+
+def main():
+    return report("dc", measure)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # sw_ron.py : spread of the sampling gate resistance over the input
 # ----------------------------------------------------------------------------
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from meas.runfile import BadRun, report, text_of
 
 SWEEP_FILE = "sw_ron_sweep.txt"
 RANGE = (0.0, 1.0)
@@ -13,16 +13,10 @@ LARGEST_STEP = 0.05
 EDGE = 1e-6
 
 
-class BadRun(Exception):
-    pass
-
 
 def read_sweep(path):
     """Input voltage and resistance in ohms from the deck's two-column wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadRun(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in text_of(path).splitlines() if line.strip()]
     if lines and lines[0] == ["v-sweep", "ron_ohm"]:
         lines = lines[1:]
     if not lines:
@@ -65,18 +59,7 @@ def figures(vin, ron):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("sw_ron: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(*read_sweep(Path(folder) / SWEEP_FILE))
-    except BadRun as error:
-        print(f"sw_ron: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("sw_ron", lambda folder: figures(*read_sweep(folder / SWEEP_FILE)))
 
 
 if __name__ == "__main__":

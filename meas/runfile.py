@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# runfile.py : run-folder reading and printing shared by the scripts
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+
+class BadRun(Exception):
+    """A run folder whose file is missing, empty or garbled."""
+
+
+def text_of(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BadRun(f"{path} is missing")
+    return path.read_text()
+
+
+def report(name, measure):
+    """Run measure(folder) on $SIGNOFF_DIR and print its figures as 'name = number'.
+    Returns the exit code: 0, 1 for a bad run, 2 without a run folder."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        result = measure(Path(folder))
+    except BadRun as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    return 0
