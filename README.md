@@ -8,7 +8,8 @@ the MSB is decided during sampling, and a double-tail dynamic comparator with
 a NOR latch drives a synchronous SAR controller in SystemVerilog. It runs from
 1.08 to 1.32 V and from -40 to 85 C, with a 3.2 MHz clock and references of 0
 and 1.0 V, so the full scale is +-1.0 V differential and 1 LSB is 1.953 mV.
-One conversion takes 16 clocks, three of them tracking.
+One conversion takes 16 clocks, and the first four hold the sample and the MSB
+decision.
 
 ## 1. Block diagram
 
@@ -33,12 +34,32 @@ that made it. Every figure is from the schematic (estimated wire loads, no
 drawn layout yet) unless it says otherwise. Rows not met or not built are
 listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/sar10.toml`, which
+ended SIGNOFF OPEN because the model and logic rows are not built yet.
+
+| row              | limit             | result | bench and corners |
+|------------------|-------------------|--------|-------------------|
+| codes_typ        | at most 1 LSB     | 1 LSB: codes 24 and 1000 read 23 and 1001, the other six exact | dc, tt, 8 inputs |
+| codes_corners    | at most 2 LSB     | 1 LSB: at ss_cold and ss_hot as at tt; at ff_hot 255, 527 and 768 read 254, 528 and 769 | dc, all four corners |
+| top and sub nodes | inside the rails | 0.013 to 1.156 V over the judged conversion | dc, all four corners |
+| cmp_resolve      | at most 40 ns     | 8.43 ns, worst of 40 samples (8.03 to 8.43 ns) | cmp_speed, ss_cold |
+| cmp_offset_sigma | at most 5 mV      | 2.47 mV sigma of 40 samples | cmp_offset, tt |
+| switch_ron       | at most 20 kohm   | 0.91 kohm at vdd/2, spread 1.18 kohm over 0 to 1.0 V | sw_ron, ss_cold |
+| power            | at most 5 uW      | 1.44 uW (1.26 uW vdd, 0.18 uW reference) | power, tt |
+| bridge_step (own row) | 0.1 to 0.45 LSB | 0.30 to 0.32 LSB | cdac_step, all four corners |
+| model_agrees, sndr, no_missing_codes, inl | | not built | model |
+| logic_bench, logic_setup, logic_hold, logic_routed | | not built | logic bench, OpenROAD flow |
+
+The change of comparator offset between 0.55 V and 1.0 V common mode is 0.77
+mV sigma in the same cmp_offset run, against a design target of 0.3 mV, and
+stands in `signoff/pending`. One dc run at tt takes 74 s of CPU time.
+The waveforms of one dc run at tt are in `doc/dc_tt.png` (made by
+`make plots`, schematic).
 
 ## 3. Set-up and use
 
 The project needs ngspice 45 with d_cosim, Verilator 5, make and a C++
-compiler, Python 3.11 with numpy and pytest, the IHP SG13G2 PDK under
+compiler, Python 3.11 with numpy and pytest (matplotlib for `make plots` only), the IHP SG13G2 PDK under
 `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Two commands do the
 whole set-up on a fresh machine:
 
