@@ -4,7 +4,7 @@
 import math
 import sys
 
-from meas.runfile import BadRun, report, text_of
+from meas.runfile import BadRun, data_rows, report
 
 RESULT_FILE = "cmp_offset.txt"
 TAGS = ("100", "055")
@@ -12,16 +12,10 @@ RESOLUTION_V = 0.05e-3
 EDGE = 1e-12
 
 
-
 def read_trips(path):
     """{common-mode tag: (trip_v, low_v, high_v)} from the deck's file."""
     trips = {}
-    for line in text_of(path).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if len(fields) != 4:
-            raise BadRun(f"{path}: a row must hold tag, trip_v, low_v and high_v: {line!r}")
+    for fields in data_rows(path, ("tag", "trip_v", "low_v", "high_v")):
         try:
             values = tuple(float(field) for field in fields[1:])
         except ValueError as error:

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from meas.runfile import BadRun, report, text_of
+from meas.runfile import BadRun, data_rows, report
 
 RESULT_FILE = "cmp_speed.txt"
 CASES = {("055", 1): "t_pos_cm055_ns", ("055", -1): "t_neg_cm055_ns",
@@ -12,16 +12,10 @@ NO_DECISION_NS = 1000.0
 WINDOW_NS = 150.0
 
 
-
 def read_cases(path):
     """{(common-mode tag, sign): (t_ns, cmp_v, vhalf_v, inside)} from the deck's file."""
     cases = {}
-    for line in text_of(path).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if len(fields) != 6:
-            raise BadRun(f"{path}: a row must hold tag, sign, t_ns, cmp_v, vhalf_v and inside: {line!r}")
+    for fields in data_rows(path, ("tag", "sign", "t_ns", "cmp_v", "vhalf_v", "inside")):
         try:
             key = (fields[0], int(fields[1]))
             values = tuple(float(field) for field in fields[2:])

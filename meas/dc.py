@@ -15,7 +15,6 @@ CODE_NAMES = [f"v(code{bit})" for bit in range(BITS - 1, -1, -1)]
 NODE_NAMES = ["tp", "tn", "yp", "yn"]
 
 
-
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     lines = [line.split() for line in text_of(path).splitlines() if line.strip()]

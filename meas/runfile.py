@@ -17,6 +17,20 @@ def text_of(path):
     return path.read_text()
 
 
+def data_rows(path, columns):
+    """The split rows of a deck's table, less blank and '*' comment lines. Each
+    row must hold the named columns, and at least one row must be there."""
+    rows = []
+    for line in text_of(path).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if len(fields) != len(columns):
+            raise BadRun(f"{path}: a row must hold {', '.join(columns)}: {line!r}")
+        rows.append(fields)
+    return rows
+
+
 def report(name, measure):
     """Run measure(folder) on $SIGNOFF_DIR and print its figures as 'name = number'.
     Returns the exit code: 0, 1 for a bad run, 2 without a run folder."""

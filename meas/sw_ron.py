@@ -13,7 +13,6 @@ LARGEST_STEP = 0.05
 EDGE = 1e-6
 
 
-
 def read_sweep(path):
     """Input voltage and resistance in ohms from the deck's two-column wrdata file."""
     lines = [line.split() for line in text_of(path).splitlines() if line.strip()]

@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_cmp_offset.py : tests of the comparator trip point figures
 # ----------------------------------------------------------------------------
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from meas import cmp_offset
+from tests.runmeas import ROOT, printed, run_meas
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 HEADER = "* cm_tag trip_v low_v high_v\n"
 
@@ -22,15 +20,6 @@ def write_trips(folder, rows):
 
 def bracket(trip, width=25e-6):
     return trip, trip - width / 2, trip + width / 2
-
-
-def run_script(folder):
-    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, "-m", "meas.cmp_offset"], cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def printed(stdout):
-    return [(name.strip(), float(value)) for name, value in (line.split("=") for line in stdout.splitlines())]
 
 
 # ---- Known answer ------------------------------------------------------------
@@ -54,7 +43,7 @@ def test_rows_in_either_order(tmp_path, first):
 
 def test_script_prints_one_vos(tmp_path):
     (tmp_path / cmp_offset.RESULT_FILE).write_text((CASES / "cmp_offset_known.txt").read_text())
-    done = run_script(tmp_path)
+    done = run_meas("cmp_offset", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = printed(done.stdout)
     assert [name for name, _ in figures].count("vos_mv") == 1
@@ -63,18 +52,17 @@ def test_script_prints_one_vos(tmp_path):
 
 # ---- Bad input ---------------------------------------------------------------
 def test_missing_file_fails(tmp_path):
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("cmp_offset", tmp_path).returncode != 0
 
 
 def test_missing_folder_fails():
-    done = subprocess.run([sys.executable, "-m", "meas.cmp_offset"], cwd=ROOT, env={"PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True)
+    done = run_meas("cmp_offset", None)
     assert done.returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / cmp_offset.RESULT_FILE).write_text((CASES / "cmp_offset_garbled.txt").read_text())
-    done = run_script(tmp_path)
+    done = run_meas("cmp_offset", tmp_path)
     assert done.returncode != 0
     assert "vos_mv" not in done.stdout
 

@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_cmp_speed.py : tests of the comparator decision time figures
 # ----------------------------------------------------------------------------
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from meas import cmp_speed
+from tests.runmeas import ROOT, printed, run_meas
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 HEADER = "* cm_tag sign t_ns cmp_v vhalf_v inside\n"
 ORDER = [("055", 1), ("055", -1), ("100", 1), ("100", -1)]
@@ -19,15 +17,6 @@ def write_cases(folder, rows):
     path = Path(folder) / cmp_speed.RESULT_FILE
     path.write_text(HEADER + "".join(f"{tag} {sign} {t} {level} 0.54 {inside}\n" for tag, sign, t, level, inside in rows))
     return path
-
-
-def run_script(folder):
-    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, "-m", "meas.cmp_speed"], cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def printed(stdout):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
 
 
 def level(sign):
@@ -76,27 +65,26 @@ def test_trip_outside_search_fails(tmp_path):
 
 def test_script_prints_figures(tmp_path):
     (tmp_path / cmp_speed.RESULT_FILE).write_text((CASES / "cmp_speed_known.txt").read_text())
-    done = run_script(tmp_path)
+    done = run_meas("cmp_speed", tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = printed(done.stdout)
+    figures = dict(printed(done.stdout))
     assert figures["t_resolve_ns"] == 8.5
     assert list(figures).count("t_resolve_ns") == 1 and len(figures) == 5
 
 
 # ---- Bad input ---------------------------------------------------------------
 def test_missing_file_fails(tmp_path):
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("cmp_speed", tmp_path).returncode != 0
 
 
 def test_missing_folder_fails():
-    done = subprocess.run([sys.executable, "-m", "meas.cmp_speed"], cwd=ROOT, env={"PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True)
+    done = run_meas("cmp_speed", None)
     assert done.returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / cmp_speed.RESULT_FILE).write_text((CASES / "cmp_speed_garbled.txt").read_text())
-    done = run_script(tmp_path)
+    done = run_meas("cmp_speed", tmp_path)
     assert done.returncode != 0
     assert "t_resolve_ns" not in done.stdout
 

@@ -1,16 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_dc.py : tests of the dc code measurement
 # ----------------------------------------------------------------------------
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import dc
+from tests.runmeas import ROOT, run_meas
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 
@@ -38,11 +36,6 @@ def write_run(folder, codes, vdiff, tp=None, valid_pulses=None):
     path = Path(folder) / "dc.txt"
     path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in table) + "\n")
     return path
-
-
-def run_script(folder):
-    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, "-m", "meas.dc"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("vdiff, code", EIGHT)
@@ -95,7 +88,7 @@ def test_start_up_peak_is_not_judged(tmp_path):
 
 def test_script_prints_figures(tmp_path):
     write_run(tmp_path, [100, 1000], 0.9541015625)
-    done = run_script(tmp_path)
+    done = run_meas("dc", tmp_path, SIGNOFF_VDD=str(VDD))
     assert done.returncode == 0, done.stderr
     assert "err_lsb = 0" in done.stdout.splitlines()
 
@@ -107,12 +100,12 @@ def test_one_conversion_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("dc", tmp_path, SIGNOFF_VDD=str(VDD)).returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "dc.txt").write_text((CASES / "dc_garbled.txt").read_text())
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("dc", tmp_path, SIGNOFF_VDD=str(VDD)).returncode != 0
 
 
 def test_bit_between_rails_fails(tmp_path):

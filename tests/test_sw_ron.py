@@ -1,16 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_sw_ron.py : tests of the sampling gate resistance spread
 # ----------------------------------------------------------------------------
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import sw_ron
+from tests.runmeas import ROOT, printed, run_meas
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 # sw_ron_peak.txt: 400 + 100 vin + 1500 exp(-((vin - 0.55) / 0.08)^2) ohm, 0 to 1.0 V in 10 mV
@@ -23,15 +21,6 @@ def write_sweep(folder, vin, ron):
     rows = "\n".join(f" {v:.10e}  {r:.10e} " for v, r in zip(vin, ron))
     path.write_text(" v-sweep           ron_ohm          \n" + rows + "\n")
     return path
-
-
-def run_script(folder):
-    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, "-m", "meas.sw_ron"], cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def printed(stdout):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
 
 
 # ---- Known answer ------------------------------------------------------------
@@ -64,33 +53,32 @@ def test_points_beyond_range_are_ignored(tmp_path):
 
 def test_script_prints_figures(tmp_path):
     (tmp_path / sw_ron.SWEEP_FILE).write_text((CASES / "sw_ron_peak.txt").read_text())
-    done = run_script(tmp_path)
+    done = run_meas("sw_ron", tmp_path)
     assert done.returncode == 0, done.stderr
-    figures = printed(done.stdout)
+    figures = dict(printed(done.stdout))
     assert figures["ron_spread_kohm"] == pytest.approx(PEAK_KOHM - FLOOR_KOHM, rel=1e-3)
     assert "ron_kohm" not in figures
 
 
 # ---- Bad input ---------------------------------------------------------------
 def test_missing_file_fails(tmp_path):
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("sw_ron", tmp_path).returncode != 0
 
 
 def test_missing_folder_fails():
-    done = subprocess.run([sys.executable, "-m", "meas.sw_ron"], cwd=ROOT, env={"PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True)
+    done = run_meas("sw_ron", None)
     assert done.returncode != 0
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / sw_ron.SWEEP_FILE).write_text((CASES / "sw_ron_garbled.txt").read_text())
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("sw_ron", tmp_path).returncode != 0
 
 
 @pytest.mark.parametrize("text", ["", " v-sweep           ron_ohm          \n", "0.0 1e3\n0.5 1e3 7\n1.0 1e3\n"])
 def test_empty_or_ragged_file_fails(tmp_path, text):
     (tmp_path / sw_ron.SWEEP_FILE).write_text(text)
-    assert run_script(tmp_path).returncode != 0
+    assert run_meas("sw_ron", tmp_path).returncode != 0
 
 
 @pytest.mark.parametrize("vin, ron", [
