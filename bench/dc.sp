@@ -10,50 +10,10 @@ dc: the whole converter at one DC input through the sensor-bridge model
 .param vdiff=0.0009765625
 .param vcm=0.5
 
-* ---- Supplies and reference ---------------------------------------------------
-* Supplies, reference and inputs ramp up together over 200 ns while rst_n is
-* low, as at power-up, so the array comes up in its reset state.
-* The reference comes from a 10 ohm source, as from a reference buffer.
-Vdd  vdd_s  0 pwl(0 0 200n {vdd})
-Rdd  vdd_s  vdd 1
-Vref vref_s 0 pwl(0 0 200n {vref})
-Rref vref_s vref 10
-
-* ---- Sensor-bridge model: each input through 10 kohm --------------------------
-Vinp vinp_s 0 pwl(0 0 200n {vcm + vdiff/2})
-Vinn vinn_s 0 pwl(0 0 200n {vcm - vdiff/2})
-Rinp vinp_s vinp 10k
-Rinn vinn_s vinn 10k
+* ---- Converter with its supplies, inputs, clock and loads ------------------
+.include bench/converter_fixture.sp
 Vpar vdiff_mon 0 {vdiff}
 Rpar vdiff_mon 0 1meg
-
-* ---- Clock and reset ------------------------------------------------------------
-* 3.2 MHz with 0.5 ns edges from a 50 ohm source. The clock runs during reset
-* so that the co-simulated logic, which is silent until its first input
-* event, puts out its reset state; the first conversion starts at 312.5 ns.
-Vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n 155.75n 312.5n)
-Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 250n 0 250.5n {vdd})
-Rrst rst_s rst_n 50
-
-* ---- Converter -------------------------------------------------------------------
-.include circuit/sar10.sp
-.include circuit/sar10_core.sp
-Xadc vinp vinn vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2
-+ code1 code0 valid vdd 0 sar10
-
-* ---- Logic outputs loaded as by the next stage's flip-flops ---------------------
-Ccode9 code9 0 2f
-Ccode8 code8 0 2f
-Ccode7 code7 0 2f
-Ccode6 code6 0 2f
-Ccode5 code5 0 2f
-Ccode4 code4 0 2f
-Ccode3 code3 0 2f
-Ccode2 code2 0 2f
-Ccode1 code1 0 2f
-Ccode0 code0 0 2f
-Cvalid valid 0 2f
 
 .control
 set noaskquit
