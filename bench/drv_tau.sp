@@ -24,14 +24,14 @@ VHOLD hold_src 0 PWL(0 {vdd} 120n {vdd} 121n 0)
 VMAIN main_src 0 PWL(0 0 300n 0 301n {vdd} 500n {vdd} 501n 0)
 VSUB  sub_src  0 PWL(0 {vdd} 120n {vdd} 121n 0 300n 0 301n {vdd} 500n {vdd} 501n 0)
 RSMP  smp_src  smp_a  1k
-RSMN  smp_src  smpn_a 1k
 REN   en_src   en_a   1k
 RHOLD hold_src hold_a 1k
 RMAIN main_src main_a 1k
 RSUB  sub_src  sub_a  1k
 
 XBSMP smp   smp_a  vdd 0 sg13g2_buf_4
-XBSMN smp_n smpn_a vdd 0 sg13g2_inv_2
+* smp_n from the buffered smp through inv_4, as in sar10_core
+XBSMN smp_n smp    vdd 0 sg13g2_inv_4
 XBEN  en    en_a   vdd 0 sg13g2_buf_2
 XBHLD hold  hold_a vdd 0 sg13g2_buf_2
 XBMN  dmain main_a vdd 0 sg13g2_buf_2
