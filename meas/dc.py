@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from meas.runfile import BadRun, report, text_of
+from meas.runfile import BadRun, report, wrdata_columns
 
 FULL_SCALE = 2.0
 BITS = 10
@@ -16,18 +16,11 @@ NODE_NAMES = ["tp", "tn", "yp", "yn"]
 
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    lines = [line.split() for line in text_of(path).splitlines() if line.strip()]
-    if len(lines) < 3:
+    """Columns of the deck's waveform table; two conversions need many rows."""
+    table = wrdata_columns(path)
+    if len(next(iter(table.values()))) < 2:
         raise BadRun(f"{path} holds no waveform")
-    names = lines[0]
-    try:
-        values = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise BadRun(f"{path}: {error}") from None
-    if values.ndim != 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
-        raise BadRun(f"{path}: rows do not match the header")
-    return {name.lower(): values[:, column] for column, name in enumerate(names)}
+    return table
 
 
 def ideal_code(vdiff):

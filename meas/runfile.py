@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 
 class BadRun(Exception):
     """A run folder whose file is missing, empty or garbled."""
@@ -29,6 +31,23 @@ def data_rows(path, columns):
             raise BadRun(f"{path}: a row must hold {', '.join(columns)}: {line!r}")
         rows.append(fields)
     return rows
+
+
+def wrdata_columns(path):
+    """{lower-case vector name: column} of an ngspice wrdata file written with
+    wr_vecnames and wr_singlescale. Every row must be finite and as wide as the
+    header, and at least one row must be there."""
+    lines = [line.split() for line in text_of(path).splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BadRun(f"{path} holds no table")
+    names = lines[0]
+    try:
+        values = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise BadRun(f"{path}: {error}") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise BadRun(f"{path}: rows do not match the header")
+    return {name.lower(): values[:, column] for column, name in enumerate(names)}
 
 
 def report(name, measure):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas.runfile import BadRun, report, text_of
+from meas.runfile import BadRun, report, wrdata_columns
 
 SWEEP_FILE = "sw_ron_sweep.txt"
 RANGE = (0.0, 1.0)
@@ -14,19 +14,11 @@ EDGE = 1e-6
 
 
 def read_sweep(path):
-    """Input voltage and resistance in ohms from the deck's two-column wrdata file."""
-    lines = [line.split() for line in text_of(path).splitlines() if line.strip()]
-    if lines and lines[0] == ["v-sweep", "ron_ohm"]:
-        lines = lines[1:]
-    if not lines:
-        raise BadRun(f"{path} holds no sweep")
-    if any(len(fields) != 2 for fields in lines):
-        raise BadRun(f"{path}: every row must hold vin and ron_ohm")
-    try:
-        values = np.array(lines, dtype=float)
-    except ValueError as error:
-        raise BadRun(f"{path}: {error}") from None
-    return values[:, 0], values[:, 1]
+    """Input voltage and resistance in ohms from the deck's wrdata file."""
+    table = wrdata_columns(path)
+    if sorted(table) != ["ron_ohm", "v-sweep"]:
+        raise BadRun(f"{path}: the columns must be v-sweep and ron_ohm, not {list(table)}")
+    return table["v-sweep"], table["ron_ohm"]
 
 
 def figures(vin, ron):
