@@ -50,6 +50,9 @@ Cx tp yp {cx}
 
 Xdac tp tn yp yn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd
 + bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd 0 cdac
+Xroute tp tn yp yn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd
++ bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd 0 cdac_route
+.include circuit/cdac_route.sp
 
 .control
 set noaskquit

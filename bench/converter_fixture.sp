@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * converter_fixture.sp : supplies, inputs, clock and loads of sar10
 * ----------------------------------------------------------------------------
-* Included by the dc and power benches, which set vdiff and vcm.
+* Included by the dc, power and input_step benches, which drive the inputs.
 
 * ---- Supplies and reference ---------------------------------------------------
 * Supplies, reference and inputs ramp up together over 200 ns while rst_n is
@@ -13,8 +13,7 @@ Vref vref_s 0 pwl(0 0 200n {vref})
 Rref vref_s vref 10
 
 * ---- Sensor-bridge model: each input through 10 kohm --------------------------
-Vinp vinp_s 0 pwl(0 0 200n {vcm + vdiff/2})
-Vinn vinn_s 0 pwl(0 0 200n {vcm - vdiff/2})
+* The including bench drives vinp_s and vinn_s.
 Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
 
@@ -30,6 +29,7 @@ Rrst rst_s rst_n 50
 * ---- Converter -------------------------------------------------------------------
 .include circuit/sar10.sp
 .include circuit/sar10_core.sp
+.include circuit/cdac_route.sp
 Xadc vinp vinn vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2
 + code1 code0 valid vdd 0 sar10
 

@@ -12,6 +12,10 @@ dc: the whole converter at one DC input through the sensor-bridge model
 
 * ---- Converter with its supplies, inputs, clock and loads ------------------
 .include bench/converter_fixture.sp
+
+* ---- Inputs, ramped up with the supplies -------------------------------------
+Vinp vinp_s 0 pwl(0 0 200n {vcm + vdiff/2})
+Vinn vinn_s 0 pwl(0 0 200n {vcm - vdiff/2})
 Vpar vdiff_mon 0 {vdiff}
 Rpar vdiff_mon 0 1meg
 

@@ -12,6 +12,10 @@ power: analog supply and reference power of sar10 at 200 kS/s
 * ---- Converter with its supplies, inputs, clock and loads ------------------
 .include bench/converter_fixture.sp
 
+* ---- Inputs, ramped up with the supplies -------------------------------------
+Vinp vinp_s 0 pwl(0 0 200n {vcm + vdiff/2})
+Vinn vinn_s 0 pwl(0 0 200n {vcm - vdiff/2})
+
 * ---- Power over conversions 2 and 3 ------------------------------------------
 .meas tran idd  avg i(Vdd)  from=5312.5n to=15312.5n
 .meas tran iref avg i(Vref) from=5312.5n to=15312.5n

@@ -8,6 +8,8 @@
 * capacitor has PLUS on the top-plate node, so the bottom plate's substrate
 * load falls on the driven node. The bridge has MINUS on tp, so its
 * bottom-plate load lands on the large tp node and not on yp.
+* The array is drawn, so its wire loads come from extraction. Routes that
+* leave it are in cdac_route.
 
 .subckt cdac tp tn yp yn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd
 + bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd vss
@@ -48,30 +50,6 @@ Xb0a sub b0 cap_cmim w=3.2u l=3.2u
 Xb0b sub b0 cap_cmim w=3.2u l=3.2u
 Xbda sub bd cap_cmim w=3.2u l=3.2u
 Xbdb sub bd cap_cmim w=3.2u l=3.2u
-
-* ---- Estimated wire loads -----------------------------------------------------
-* top plate: about 300 um of shared route, comparator gate and top switch
-Ctop   top vss 40f
-* sub node: a short shielded route inside the 3 fF budget (the top switch
-* drain adds about 0.3 fF)
-Csub   sub vss 2.2f
-* coupling that adds to the bridge (0.39 LSB per fF) and to the sub bits
-Ctopsub top sub 0.2f
-Ctopb2 top b2 0.05f
-Ctopb1 top b1 0.05f
-Ctopb0 top b0 0.05f
-* bottom plates: 2 fF of route per branch and 0.2 fF per unit to substrate
-Cb8 b8 vss 8.4f
-Cb7 b7 vss 5.2f
-Cb6 b6 vss 3.6f
-Cb5 b5 vss 2.8f
-Cb4 b4 vss 2.4f
-Cb3 b3 vss 2.2f
-Cbc bc vss 2.2f
-Cb2 b2 vss 3.6f
-Cb1 b1 vss 2.8f
-Cb0 b0 vss 2.4f
-Cbd bd vss 2.4f
 .ends cdac_half
 
 * ---- Eight units in parallel --------------------------------------------------

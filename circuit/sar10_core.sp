@@ -65,6 +65,8 @@ Xdrvn dn8_i dn7_i dn6_i dn5_i dn4_i dn3_i dn2_i dn1_i dn0_i en_i hold_i
 * ---- Capacitor array ----------------------------------------------------------
 Xdac tp tn yp yn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd
 + bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd vss cdac
+Xroute tp tn yp yn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpc bpd
++ bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnc bnd vss cdac_route
 
 * ---- Comparator ---------------------------------------------------------------
 * inp is the N top plate, so cmp is high when the P top plate is lower
