@@ -116,16 +116,21 @@ signoff/pending until it exists.
        main-LSB step in row bridge_step at every corner. The extracted
        couplings and the model are later work (pending).
    * - R11
-     - At r1 the bottom plates move from their end-of-conversion levels to
-       the new input through the TGs faster (about 11 ns with the 10 kohm
-       source) than the narrow top switches (about 34 ns) hold tp at vref.
-       After a full-scale step between two samples, as a near-Nyquist sine
-       gives, tp rose to 1.48 V at ss, 1.08 V, -40 C, 0.4 V above the
-       supply (scratch run of the dc bench with a stepped input, schematic).
+     - After a full-scale input step between two samples, as a near-Nyquist
+       sine gives, tp rose to 1.48 V at r1 at ss, 1.08 V, -40 C, 0.4 V above
+       the supply (input_step, schematic). The review put it down to the
+       bottom plates following the input (about 11 ns) faster than the
+       0.5/1.0 um top switches (about 34 ns) hold tp. A detailed run showed a
+       second, faster part: the sampling gates turned on in 0.3 ns and the
+       charge of the input node moved onto the bottom plates within 1 ns, while
+       tp, held only by its own 0.1 pF to ground at that speed, rose with them.
+       With 16/0.5 um thick-oxide top switches tp still reached 1.27 V.
      - medium
-     - None yet. Widening the top switches is held back by the leakage of
-       R4, and a slower input path by the settling bound of R9. A reset of
-       the top plates from below vref before r1 would keep tp under about
-       1.09 V by a first-order estimate, and needs a review of its own.
-     - Still open and listed in signoff/pending (input_step); no bench in
-       CI yet.
+     - Closed. The sampling gates ramp on over about 25 ns (weak pull-up and
+       pull-down in the gate drivers of sw_sample, fast turn-off), and the top
+       switches are 10/0.5 um thick-oxide PMOS, about 5 kohm at ss_cold, which
+       leak less than the thin-oxide 0.5/1.0 um switches did. The order of the
+       edges and the sampling instant are unchanged.
+     - Rows input_step_high and input_step_low at every corner (input_step
+       bench, schematic): highest level 1.107 V at ss_cold (0.027 V over
+       vdd), 0.014 V over vdd at ss_hot, under vdd at tt and ff_hot.

@@ -42,12 +42,18 @@ transient step of 0.2 ns also capped the largest time step at 0.2 ns, which
 gave 52,900 points over 9.6 us. With a 1 ns step the run took 74 s at tt with
 the same code.
 
-## 5. tp rose to 1.48 V after a full-scale input step (open)
+## 5. tp rose to 1.48 V after a full-scale input step
 
-A scratch copy of the dc bench at ss, 1.08 V, -40 C stepped the input from
--0.95 V to +0.95 V between two conversions. At r1 tp rose to 1.48 V, 0.4 V
-above the supply, for a few tens of nanoseconds. The bottom plates move to the
-new input through the 10 kohm source in about 11 ns, faster than the 0.5/1.0
-um top switch (about 34 ns) can hold tp at vref. The DC inputs of the dc rows
-never show it, but a near-Nyquist sine does. This is design review finding
-R11 and stays open in signoff/pending; its fix needs a review of its own.
+A copy of the dc bench at ss, 1.08 V, -40 C stepped the input from -0.95 V to
++0.95 V between two conversions, and at r1 tp rose to 1.48 V, 0.4 V above the
+supply (now the input_step bench). The first explanation was a race between
+the bottom plates, which follow the input through the 10 kohm source in about
+11 ns, and the 0.5/1.0 um top switch (about 34 ns). Wider thick-oxide top
+switches only brought the peak to 1.27 V (16/0.5 um), because most of it came
+within 1 ns of r1: the sampling gates turned on in 0.3 ns, the charge of the
+input node moved onto the bottom plates at once, and tp, held at that speed
+only by its 0.1 pF of parasitic capacitance, went up with them. The gate
+drivers in sw_sample now ramp the gates on over about 25 ns and still turn
+them off in 0.4 ns, and the top switches are 10/0.5 um thick-oxide PMOS. The
+highest level of tp after the step is 1.107 V at ss_cold and below vdd at tt
+and ff_hot.
