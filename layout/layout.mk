@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# layout.mk : drawn capacitor array and its floorplan plot
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+export KLAYOUT_PATH
+
+.PHONY: layout layout-plot
+layout: build/layout/cdac.gds
+
+# The kit's PCell library writes its preprocessed modules to the shared temporary
+# folder as it loads, so two builds at once (signoff's fault copies) take turns.
+build/layout/cdac.gds: layout/cdac.py layout/layout.mk
+	mkdir -p build/layout
+	flock /tmp/sg13g2_pycell.lock $(PYTHON_EXE) layout/cdac.py $@
+
+# python3 with matplotlib and the klayout module
+layout-plot: build/layout/cdac.gds
+	python3 layout/plot_cdac.py $< doc/cdac_layout.png
+
+# ---- Own kit rules: LU.b and wide-line space, counts must be zero ----------
+.PHONY: kit-rules
+kit-rules: build/layout/cdac.gds
+	python3 layout/kit_rules.py $< > build/layout/kit_rules.txt
+	cat build/layout/kit_rules.txt
+	grep -qx 'lu_b_violations = 0' build/layout/kit_rules.txt
+	grep -qx 'wide_space_violations = 0' build/layout/kit_rules.txt
