@@ -8,26 +8,27 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: logic
 
 include logic/logic.mk
+include layout/layout.mk
 
 # ---- Main job: the eight DC inputs at typical ---------------------------------
 # signoff sim prints each input's code, ideal code and error.
-convert: logic
+convert: logic layout
 	signoff sim signoff/sar10.toml dc --corner tt
 
 # ---- Tests ------------------------------------------------------------------
 # pytest exits with 5 when it collects nothing, which is no failure here.
-test: logic pytest signoff
+test: logic layout pytest kit-rules signoff
 
 pytest:
 	python3 -m pytest -q tests || [ $$? -eq 5 ]
 
-signoff: logic
+signoff: logic layout
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
 # ---- Plots for the documents (needs matplotlib) ------------------------------
-plots: logic
+plots: logic layout-plot
 	signoff sim signoff/sar10.toml dc --corner tt --at vdiff=0.0302734375
 	python3 doc/plot_dc.py build/signoff/sar10.sim.dc/spec/dc/tt_vdiff_0.0302734375 doc/dc_tt.png
 

@@ -27,7 +27,24 @@ transistor level on the analog supply.
                   └─ smp topr_n en hold clkc dp[8:0] dn[8:0] ─► kit buffers ─► blocks
 ```
 
-## 2. Results
+## 2. Conversion sequence
+
+One conversion takes 16 clocks of 312.5 ns. The table gives the order of the
+edges that the logic produces, by rising (r) and falling (f) clock edge. The
+sampling gates ramp on over about 25 ns after r1 and turn off within 0.4 ns.
+
+| edge        | action |
+|-------------|--------|
+| r1          | sampling gates close on b[8:3] and c, sub-array and dummy driven to vref, top switches close on tp, tn, yp and yn |
+| f3          | top switches open: the sampling instant |
+| r4          | sampling gates open, then every driver enables at vss (en is delayed behind the gates) |
+| f4          | comparator fires on the sampled difference and gives the MSB |
+| r5 to r13   | the side whose top plate is lower raises its next branch |
+| f5 to f13   | comparator fires, the latch holds the bit until the next rising edge |
+| r14         | last bit taken, code registered, valid high for one clock |
+| r14 to r17  | comparator idle |
+
+## 3. Results
 
 The table gives each row of the specification that has a bench, with the run
 that made it. Every figure is from the schematic (estimated wire loads, no
@@ -56,7 +73,7 @@ stands in `signoff/pending`. One dc run at tt takes 74 s of CPU time.
 The waveforms of one dc run at tt are in `doc/dc_tt.png` (made by
 `make plots`, schematic).
 
-## 3. Set-up and use
+## 4. Set-up and use
 
 The project needs ngspice 45 with d_cosim, Verilator 5, make and a C++
 compiler, Python 3.11 with numpy and pytest (matplotlib for `make plots` only), the IHP SG13G2 PDK under
@@ -73,7 +90,7 @@ fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
 is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
 
-## 4. Ports
+## 5. Ports
 
 The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
 
@@ -87,7 +104,7 @@ The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
 | valid         | out       | high for one clock when a new code is registered |
 | vdd, vss      | supply    | 1.08 to 1.32 V |
 
-## 5. Contents
+## 6. Contents
 
 | folder    | contents |
 |-----------|----------|
