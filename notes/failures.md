@@ -57,3 +57,37 @@ drivers in sw_sample now ramp the gates on over about 25 ns and still turn
 them off in 0.4 ns, and the top switches are 10/0.5 um thick-oxide PMOS. The
 highest level of tp after the step is 1.107 V at ss_cold and below vdd at tt
 and ff_hot.
+
+## 6. yp far over its budget in the first extracted array
+
+The first drawn array gave 6.75 fF from yp to vss and about 6 fF more to its
+own bottom plates. The TopMetal1 plates and straps of the sub units faced
+grounded dummies and open substrate, and Magic adds 0.17 fF between the
+plates of every cap_cmim, even one alone. Guard units on b2 around each sub
+block, a Metal3 plane on b2 under it, an exit over one guard to the edge and
+grounded strips around the bridge brought yp to ground and to foreign nets
+to 2.59 fF. The guards move yp's fringe onto b2, which makes b2 about 5 %
+heavy (w2/w1 = 2.09 in cdac_step), so yp to everything but its own units as
+the kit models them is still 14.1 fF and stands in signoff/pending.
+
+## 7. tp to yp coupling near its limit
+
+The bridge's tp tap pad on TopMetal1 sat 2.5 um below its yp top plate, and
+tp to yp beyond the bridge read 0.43 fF against 0.5 fF. The tap now runs on
+Metal4 under the grounded shield row, and the coupling is 0.26 fF.
+
+## 8. Main-LSB step out of its row on the extracted array
+
+bridge_step read 0.57 LSB on the first extraction. Every P row carried
+full-length Metal4 lines for b3 and c, which added about 0.3 fF beside their
+single units, and TopMetal1 straps over the bottom-plate edges of every main
+unit added more. Lines now stop at their last unit, b3 and c sit outside the
+strap's shadow, and the main rows are strapped on TopMetal2. The step is
+0.43 LSB at every corner, 0.02 LSB inside the row.
+
+## 9. Layout fault builds failed at random
+
+Two builds of the array at once (signoff's fault copies) failed with a
+missing bondpad_code.py, because the kit's PCell library writes its
+preprocessed modules into the shared temporary folder as it loads. The
+layout rule runs the script under flock, so the builds take turns.
