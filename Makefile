@@ -9,6 +9,7 @@ all: logic
 
 include logic/logic.mk
 include layout/layout.mk
+include crossings/crossings.mk
 
 # ---- Main job: the eight DC inputs at typical ---------------------------------
 # signoff sim prints each input's code, ideal code and error.

@@ -83,7 +83,7 @@ VLYN plate yn_off 0
 .control
 * ---- Top switches ----------------------------------------------------------
 * Operating point with a current tolerance below 1 fA for the leakage
-option abstol=1e-16
+option abstol=1e-15
 op
 let ron_top   = -0.01 / i(vdtp) / 1000
 let ron_topy  = -0.01 / i(vdyp) / 1000

@@ -11,7 +11,9 @@ sar10 design review findings
 
 The plan was reviewed before design by reviewers who were given only the
 specification and the plan (R1 to R9), and again later from the same two
-documents (R10). R11 was found in the first transistor-level runs. Each
+documents (R10). R11 was found in the first transistor-level runs, and R12
+to R16 in a review of the first transistor-level converter from its
+netlists, sign-off run and waveforms. Each
 finding below was shown with a failing case. Each is closed by a change to
 the plan or the circuit and covered by a bench, a row or a later run, or it
 is marked open. A cover that belongs to later work is listed in
@@ -134,3 +136,25 @@ signoff/pending until it exists.
      - Rows input_step_high and input_step_low at every corner (input_step
        bench, schematic): highest level 1.107 V at ss_cold (0.027 V over
        vdd), 0.014 V over vdd at ss_hot, under vdd at tt and ff_hot.
+   * - R14
+     - Codes near full scale sit at the 1 LSB limit. Every DC input beyond
+       +-0.75 V read 1 LSB off at tt, all outward, because the sub-array's
+       weights add to 14/17 Cu instead of 7/8 Cu and the DAC spans about
+       0.9 LSB less than the sampled charge.
+     - medium
+     - None in the circuit now. A 1 Cu termination in place of the 2Cu dummy
+       nulls the error to first order and is the first lever once the
+       specification stands. The model must reproduce the error.
+     - Rows codes_typ and codes_corners on the extracted array (24 and 1000
+       still read 23 and 1001 at tt); the model's agree row (pending).
+   * - R16
+     - The cdac schematic carried estimated loads of routes that lie outside
+       the array (40 fF of tp route, the yp route to its top switch, 2 fF per
+       bottom plate). Extracting the drawn array alone would have dropped
+       them.
+     - medium
+     - Closed. Those routes are estimated in circuit/cdac_route.sp, which
+       sar10_core and the array's benches instance beside the array, and the
+       array's own wire loads come from extraction.
+     - Every converter row on the extracted array; the yp rows of
+       signoff/cdac.toml count the 1 fF yp route.
