@@ -82,7 +82,9 @@ VLYN plate yn_off 0
 
 .control
 * ---- Top switches ----------------------------------------------------------
-* Operating point with a current tolerance below 1 fA for the leakage
+* Operating point with a current tolerance of 1 fA for the leakage, so a
+* figure under 0.001 pA reads only as under the tolerance. 0.1 fA failed to
+* converge at ss, 1.32 V, -40 C.
 option abstol=1e-15
 op
 let ron_top   = -0.01 / i(vdtp) / 1000
