@@ -47,13 +47,13 @@ let vn = 0
 let step = 0
 let trip = 0
 let trip_100 = 0
-let trip_055 = 0
+let trip_045 = 0
 let energy = 0
 let energy_clock = 0
 echo "* cm_tag trip_v low_v high_v" > cmp_offset.txt
 
 * ---- Trip point by bisection to 0.025 mV ------------------------------------
-foreach tag 100 055
+foreach tag 100 045
   let cm = $tag/100
   let low = -0.0512
   let high = 0.0512

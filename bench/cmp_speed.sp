@@ -45,11 +45,11 @@ let vn = 0
 let step = 0
 let inside = 0
 let t_decide = 0
-let trip_055 = 0
+let trip_045 = 0
 let trip_100 = 0
 echo "* cm_tag sign t_ns cmp_v vhalf_v inside" > cmp_speed.txt
 
-foreach tag 055 100
+foreach tag 045 100
   let cm = $tag/100
 
 * ---- Trip point by bisection to 0.05 mV -------------------------------------
@@ -78,7 +78,8 @@ foreach tag 055 100
 * ---- Decision time at 1 mV either side of the trip --------------------------
 * low and high bracket the trip, so each input is at most 1 mV past it. A
 * guard lifts each waveform past vdd/2 late in the run, so no measure fails
-* and an output that never rose reads as no decision.
+* and an output that never rose reads as no decision. The first rise is
+* taken, because the outputs fall again once the NOR latch holds the bit.
   foreach sign 1 -1
     let vp = cm + (($sign gt 0)*(low + 0.001) + ($sign lt 0)*(high - 0.001))/2
     let vn = 2*cm - vp
@@ -89,7 +90,7 @@ foreach tag 055 100
     let output = ($sign gt 0)*v(xdut.outp) + ($sign lt 0)*v(xdut.outn)
     let output_guard = output + vsupply*(time gt 175e-9)
     meas tran t_clock when clock_guard=$&vhalf rise=1
-    meas tran t_output when output_guard=$&vhalf rise=last
+    meas tran t_output when output_guard=$&vhalf rise=1
     meas tran cmp_level find v(cmp_out) at=195n
     let t_decide = (t_output - t_clock)*1e9
     echo "$tag $sign $&t_decide $&cmp_level $&vhalf $&inside" >> cmp_speed.txt
@@ -100,8 +101,8 @@ end
 * ---- Trip points --------------------------------------------------------------
 * meas.cmp_speed judges each decision from cmp_speed.txt: the sign held by cmp,
 * the window and whether the trip was bracketed.
-let trip_055 = trip_055*1000
+let trip_045 = trip_045*1000
 let trip_100 = trip_100*1000
-echo "trip_cm055_mv = $&trip_055"
+echo "trip_cm045_mv = $&trip_045"
 echo "trip_cm100_mv = $&trip_100"
 .endc

@@ -1,32 +1,63 @@
 * ----------------------------------------------------------------------------
-* comparator.sp : double-tail comparator with NOR latch
+* comparator.sp : double-tail comparator with self-timed reset and NOR latch
 * ----------------------------------------------------------------------------
 .subckt comparator inp inn clkc cmp rst_n vdd vss
 
-* ---- Clock inversion for the second stage ----------------------------------
-XMCN  clkb  clkc  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ drives one small gate
-XMCP  clkb  clkc  vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* ---- Enables ----------------------------------------------------------------
+* en1 runs the first stage and the latch from the rising edge of clkc until
+* the bit is held. Afterwards fp and fn are precharged again and the tail is
+* off, so the input pair's gates no longer see about 1 V to a discharged
+* channel for the rest of the 156 ns, where gate tunnelling took about 0.6 mV
+* a decision off the top plate near vref at ff, 85 C.
+XMA1  en1b   clkc   na     vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMA2  na     done_n vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMA3  en1b   clkc   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMA4  en1b   done_n vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMBN  en1    en1b   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMBP  en1    en1b   vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* ---- First stage: integrating input pair -----------------------------------
-* The long narrow tail limits the current, so the pair runs near gm/Id = 14
-* at 1.0 V common mode and dp, dn fall over a few ns.
-XM0   tail  clkc  vss   vss  sg13_lv_nmos w=0.3u l=2.4u  ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XM1   dp    inp   tail  vss  sg13_lv_nmos w=6u   l=1.5u  ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ 9 um2 for offset
-XM2   dn    inn   tail  vss  sg13_lv_nmos w=6u   l=1.5u  ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
-XM3   dp    clkc  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ precharge, off in evaluation
-XM4   dn    clkc  vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* ---- Decision detector --------------------------------------------------------
+* done rises once the winning output is past about 2/3 vdd and the NOR latch
+* already holds that bit, so a slow or metastable latch is never cut short
+* of a valid cmp. The inverters are skewed high for the 2/3 vdd trip.
+XMCN  clkb   clkc   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XMCP  clkb   clkc   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMQP  opb    outp   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMQN  opb    outp   vss    vss  sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XMRP  onb    outn   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMRN  onb    outn   vss    vss  sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+XMS1  dsa    opb    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMS2  done   cmpb   dsa    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMS3  dsb    onb    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMS4  done   cmp    dsb    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMSR  done   clkb   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ cleared while clkc is low
+XMKI  done_n done   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
+XMKJ  done_n done   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+XMKP  done   done_n vdd    vdd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u  $ weak keeper
+XMKN  done   done_n vss    vss  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u  $ weak keeper
 
-* ---- Second stage: latch released by dp and dn -----------------------------
-* At 1.0 V common mode the pair leaves saturation near dp = 0.7 V, so the
-* latch must release above that. The narrow long PMOS keep their gm/I low,
-* because their mismatch reaches the input multiplied by gm/I.
-XM5   tail2 clkb  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ switch only
-XM6   outp  outn  tail2 vdd  sg13_lv_pmos w=0.7u l=1u    ng=1 as=0.238p ad=0.238p ps=2.08u  pd=2.08u  $ strong inversion
-XM7   outn  outp  tail2 vdd  sg13_lv_pmos w=0.7u l=1u    ng=1 as=0.238p ad=0.238p ps=2.08u  pd=2.08u
-XM8   outp  outn  vss   vss  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ acts late, little offset
-XM9   outn  outp  vss   vss  sg13_lv_nmos w=1u   l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XM10  outp  dp    vss   vss  sg13_lv_nmos w=1u   l=3u    ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ weak, sets the release level
-XM11  outn  dn    vss   vss  sg13_lv_nmos w=1u   l=3u    ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* ---- First stage: integrating input pair ------------------------------------
+* The pair, W/L 12 behind a weak tail, runs near weak inversion at 0.45 V and
+* at 1.0 V common mode, so its gain, and the latch offset it divides, change
+* less between the first and the last decision. The slow integration lets the
+* latch commit before the pair leaves saturation at 1.0 V common mode.
+XM0   tail   en1    vss    vss  sg13_lv_nmos w=0.25u l=4.8u  ng=1 as=0.085p ad=0.085p ps=1.18u  pd=1.18u
+XM1   fp     inp    tail   vss  sg13_lv_nmos w=12u   l=1u    ng=1 as=4.08p  ad=4.08p  ps=24.68u pd=24.68u $ 12 um2 for offset
+XM2   fn     inn    tail   vss  sg13_lv_nmos w=12u   l=1u    ng=1 as=4.08p  ad=4.08p  ps=24.68u pd=24.68u
+XM3   fp     en1    vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ precharge
+XM4   fn     en1    vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* ---- Second stage: latch released by fp and fn -----------------------------
+* Areas set the latch offset that reaches the input through the first
+* stage's gain of about 6. The PMOS to NMOS strength ratio sets the level of
+* fp at which the latch releases.
+XM5   tail2  en1b   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ switch only
+XM6   outp   outn   tail2  vdd  sg13_lv_pmos w=2u    l=1.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM7   outn   outp   tail2  vdd  sg13_lv_pmos w=2u    l=1.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XM8   outp   outn   vss    vss  sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ acts late, little offset
+XM9   outn   outp   vss    vss  sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM10  outp   fp     vss    vss  sg13_lv_nmos w=1.5u  l=4.5u  ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ weak, sets the release level
+XM11  outn   fn     vss    vss  sg13_lv_nmos w=1.5u  l=4.5u  ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
 
 * ---- NOR SR latch, cleared by rst_n ----------------------------------------
 * Logic sizes, PMOS doubled for the series stacks. outp and outn drive equal

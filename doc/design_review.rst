@@ -13,7 +13,11 @@ The plan was reviewed before design by reviewers who were given only the
 specification and the plan (R1 to R9), and again later from the same two
 documents (R10). R11 was found in the first transistor-level runs, and R12
 to R16 in a review of the first transistor-level converter from its
-netlists, sign-off run and waveforms. Each
+netlists, sign-off run and waveforms. R17 to R29 come from a review of the
+later changes (thick-oxide top switches, the sampling-gate ramp, the drawn
+array's floorplan, the route loads and the comparator's self-timed reset) by
+a reviewer given only the specification, the plan and a description of the
+changes, with no simulation of its own. Each
 finding below was shown with a failing case. Each is closed by a change to
 the plan or the circuit and covered by a bench, a row or a later run, or it
 is marked open. A cover that belongs to later work is listed in
@@ -62,7 +66,9 @@ signoff/pending until it exists.
      - medium
      - Narrow top switches at least 0.5 um long; the comparator's gate
        leakage is counted.
-     - Hold-droop run among the crossings, outside CI (not run yet, pending).
+     - Rows hold_droop_cm and hold_droop_diff at ff_hot with vdd at 1.08 V
+       (hold_droop bench, extracted array, comparator firing). Both are
+       missed and pending, see R15.
    * - R5
      - The MSB is decided at 0.55 V common mode and the LSBs near 1.0 V. An
        offset change above 1.76 mV between them removes code 511 or 512.
@@ -70,9 +76,10 @@ signoff/pending until it exists.
      - Design target of 0.3 mV sigma for the change, measured with the same
        seeds at both common modes; fallback is a redundant decision in the
        spare clocks.
-     - cmp_offset and cmp_speed at 0.55 V and 1.0 V common mode (rows
-       cmp_offset_sigma and cmp_resolve); the model's common-mode dependent
-       offset is not built yet (pending).
+     - Row cmp_offset_cm (cmp_offset at 0.45 V and 1.0 V common mode, the
+       same 40 seeds at both, tt, ss_cold and ss_hot), missed and pending,
+       see R12; the model's common-mode dependent offset is not built yet
+       (pending).
    * - R6
      - An untrimmed offset moves every threshold by Vos / k, so a full-scale
        sine clips on one side (51.6 dB at 10 mV).
@@ -136,6 +143,26 @@ signoff/pending until it exists.
      - Rows input_step_high and input_step_low at every corner (input_step
        bench, schematic): highest level 1.107 V at ss_cold (0.027 V over
        vdd), 0.014 V over vdd at ss_hot, under vdd at tt and ff_hot.
+   * - R12
+     - The trip points at 0.55 V and 1.0 V common mode differed by 0.76 mV
+       sigma and 2.1 mV at worst at tt (40 seeds). A change above 1.76 mV
+       removes code 511 or 512, about 2 % of parts.
+     - high
+     - Open. The first stage's gain, which divides the latch offset, was 4.5
+       at 1.0 V and 8.6 at 0.45 V because the pair left saturation before
+       the latch committed at 1.0 V. A slower integration and a larger latch
+       bring the change to 0.33 mV at tt, 0.21 mV at ss_cold and 0.50 mV at
+       ss_hot (scratch runs of the cmp_offset deck, 40 seeds), after three
+       recorded attempts (failures note, entry 11). The fallback is a
+       redundant decision with digital correction, to be reviewed first.
+     - Row cmp_offset_cm at tt, ss_cold and ss_hot (pending with its best
+       figure) and the model's no-missing-codes row (pending).
+   * - R13
+     - The comparator benches took their low common mode at 0.55 V while tp
+       and tn reach 0.47 V at the MSB decision.
+     - low
+     - Closed. cmp_offset and cmp_speed take 0.45 V and 1.0 V.
+     - Rows cmp_resolve, cmp_offset_sigma and cmp_offset_cm.
    * - R14
      - Codes near full scale sit at the 1 LSB limit. Every DC input beyond
        +-0.75 V read 1 LSB off at tt, all outward, because the sub-array's
@@ -147,6 +174,20 @@ signoff/pending until it exists.
        specification stands. The model must reproduce the error.
      - Rows codes_typ and codes_corners on the extracted array (24 and 1000
        still read 23 and 1001 at tt); the model's agree row (pending).
+   * - R15
+     - About 8 nA flowed into each comparator input while it evaluated at
+       ff, 85 C, 1.08 V. Codes 24 and 1000 read 25 and 999 and 527 read 528
+       in the dc run there, and the hold_droop bench read 1.63 LSB common mode
+       and 3.37 LSB differential over ten decisions.
+     - medium
+     - Partly closed. The comparator resets itself once the bit is held, so
+       the input pair no longer sits at about 1 V to a discharged channel for
+       the rest of clkc high (failures note, entry 10). The dc run at ff_hot
+       with vdd at 1.08 V reads every code exact. The droop is 0.13 LSB common
+       mode and 0.08 LSB differential at full scale and 0.32 LSB common mode
+       near zero input, against 0.1 and 0.05 LSB.
+     - Rows hold_droop_cm and hold_droop_diff (pending with their figures);
+       the dc rows at ff_hot.
    * - R16
      - The cdac schematic carried estimated loads of routes that lie outside
        the array (40 fF of tp route, the yp route to its top switch, 2 fF per
@@ -158,3 +199,112 @@ signoff/pending until it exists.
        array's own wire loads come from extraction.
      - Every converter row on the extracted array; the yp rows of
        signoff/cdac.toml count the 1 fF yp route.
+   * - R17
+     - The main-LSB step reads 0.43 LSB on the extracted array alone, 0.02 LSB
+       inside its window. The yp route and the yp switch's drain lie outside
+       the extraction, and mismatch of the bridge and main units spreads the
+       step by about 0.03 LSB sigma.
+     - high
+     - Open. The converter benches carry the yp route estimate and the
+       switch, but the step with every yp load and over mismatch is not
+       reported yet.
+     - Row bridge_step (extracted array); the model's bit steps of the core
+       and its no-missing-codes row (pending).
+   * - R18
+     - About 11 fF from yp to the b2 guard units adds to the b2 weight rather
+       than to the yp load, so the sub steps move by up to 0.2 LSB.
+     - medium
+     - None in the circuit. The model takes each branch's weight from bit
+       steps of the extracted array.
+     - cdac_step weights w_b0, w_b1, w_b2 of 0.920, 1.826 and 3.824 (extracted);
+       the model (pending).
+   * - R19
+     - The b2 guards lie between each sub block and the main units, so tp to
+       b2 could exceed 0.1 fF and tp to yp was not quoted.
+     - medium
+     - None needed. tp to yp is 0.261 fF, tp to b2 0.065 fF and tp to b1 and
+       b0 below resolution.
+     - Rows tp_yp, tp_b2, tp_b1 and tp_b0 of signoff/cdac.toml (cdac_cap,
+       extracted).
+   * - R20
+     - The guard units change the array's device list, so DRC and LVS must
+       be shown for the drawn floorplan.
+     - medium
+     - Closed. The schematic lists the guard units as drawn.
+     - signoff/cdac.toml: zero DRC errors and an LVS match.
+   * - R21
+     - The sub-arrays sit at the array's top edge, so a linear gradient
+       scales them against the main LSB.
+     - low
+     - None. Both halves see nearly the same shift.
+     - The model's mismatch runs (pending).
+   * - R22
+     - The array schematic has lost its in-array wire loads, so any run of
+       the schematic array is optimistic.
+     - medium
+     - Closed for the rows. Every row of signoff/sar10.toml simulates the
+       extracted array, and a run of the schematics says so in its record.
+     - Rows of signoff/sar10.toml; notes/crossings.md names the netlist of
+       each bench.
+   * - R23
+     - The larger top-plate parasitic (route, input gates, thick-oxide
+       drain) could bring k below the planned 0.9.
+     - low
+     - Open. One LSB at the top plates is 1.73 mV with the extracted array
+       (k = 0.89) and 1.81 mV with the schematic array, so the comparator's
+       offset and noise budgets are judged against the smaller step.
+     - hold_droop figure lsb_top_mv at ff_hot; the model takes k from its
+       runs (pending).
+   * - R24
+     - At ss, 1.32 V the thick-oxide top switch's bulk sits 0.32 V above its
+       source at vref, which raises its threshold and its resistance.
+     - medium
+     - Open. Not measured at that corner.
+     - input_step and dc at the ss_cold_high crossing (notes/crossings.md);
+       no sw_top resistance bench.
+   * - R25
+     - A skew of thin-oxide ff against thick-oxide ss devices, where the
+       ramp is fast and the top switch slow, is never run.
+     - medium
+     - Open. Every corner selects the thick-oxide models with the same
+       process letter as the thin-oxide ones, and mixed skews are not in the
+       corner set.
+     - None yet.
+   * - R26
+     - The 10/0.5 um thick-oxide top switch injects more charge at f3 than
+       the plan's narrow thin-oxide switch, with an overdrive that varies
+       over corners.
+     - low
+     - None in the circuit, because the charge is common mode under bottom
+       plate sampling. The plan's switch is replaced by this one.
+     - Rows codes_typ and codes_corners.
+   * - R27
+     - The sampling-gate ramp shortens the tracking time, may leave a gate
+       conducting when the drivers enable at r4, and draws crowbar current.
+     - low
+     - None. The ramp is about 25 ns of 781 ns, en is delayed behind the
+       gates, and the drivers are in the power row.
+     - Rows codes_corners and power. The r4 transient of gates against en
+       was not run.
+   * - R28
+     - The comparator's self-timed reset could fire before the NOR latch has
+       regenerated, fire twice in one evaluation, or meet a metastable input.
+       Its internal dp and dn shared their names with the logic's buses.
+     - medium
+     - Closed in the circuit. done needs the winning output past a 2/3 vdd
+       inverter and the NOR latch already in the matching state, and a
+       keeper holds it until clkc falls (failures note, entry 12). The
+       internal nodes are fp and fn. Inputs within 100 uV of each seed's
+       trip were not run.
+     - Rows cmp_resolve (40 seeds at ss_cold), cmp_offset_sigma and
+       cmp_offset_cm (bisection to 25 uV, a full-level cmp at every step);
+       the dc rows.
+   * - R29
+     - The tunnelling charge grows with the time the first stage sits
+       discharged before done, so slow and hot corners can droop more than
+       ff_hot.
+     - medium
+     - Open. The droop is measured at ff_hot with vdd at 1.08 V and at the
+       crossings only.
+     - Rows hold_droop_cm and hold_droop_diff; the hold_droop runs at the
+       crossings (notes/crossings.md).

@@ -7,7 +7,7 @@ import sys
 from meas.runfile import BadRun, data_rows, report
 
 RESULT_FILE = "cmp_offset.txt"
-TAGS = ("100", "055")
+TAGS = ("100", "045")
 RESOLUTION_V = 0.05e-3
 EDGE = 1e-12
 
@@ -39,8 +39,8 @@ def figures(trips):
         if high - low > RESOLUTION_V + EDGE:
             raise BadRun(f"common mode {tag}: the bracket {high - low:g} V is coarser than {RESOLUTION_V:g} V")
     vos = trips["100"][0] * 1e3
-    vos_055 = trips["055"][0] * 1e3
-    return {"vos_mv": vos, "vos_cm055_mv": vos_055, "dvos_mv": vos - vos_055}
+    vos_045 = trips["045"][0] * 1e3
+    return {"vos_mv": vos, "vos_cm045_mv": vos_045, "vos_cm_mv": vos - vos_045}
 
 
 def main():

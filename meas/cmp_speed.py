@@ -6,7 +6,7 @@ import sys
 from meas.runfile import BadRun, data_rows, report
 
 RESULT_FILE = "cmp_speed.txt"
-CASES = {("055", 1): "t_pos_cm055_ns", ("055", -1): "t_neg_cm055_ns",
+CASES = {("045", 1): "t_pos_cm045_ns", ("045", -1): "t_neg_cm045_ns",
          ("100", 1): "t_pos_cm100_ns", ("100", -1): "t_neg_cm100_ns"}
 NO_DECISION_NS = 1000.0
 WINDOW_NS = 150.0

@@ -26,19 +26,19 @@ def bracket(trip, width=25e-6):
 def test_known_trips():
     result = cmp_offset.figures(cmp_offset.read_trips(CASES / "cmp_offset_known.txt"))
     assert result["vos_mv"] == pytest.approx(2.1375)
-    assert result["vos_cm055_mv"] == pytest.approx(-1.3625)
-    assert result["dvos_mv"] == pytest.approx(3.5)
+    assert result["vos_cm045_mv"] == pytest.approx(-1.3625)
+    assert result["vos_cm_mv"] == pytest.approx(3.5)
 
 
-@pytest.mark.parametrize("first", ["100", "055"])
+@pytest.mark.parametrize("first", ["100", "045"])
 def test_rows_in_either_order(tmp_path, first):
-    rows = [("100", *bracket(-4.4375e-3)), ("055", *bracket(-3.6625e-3))]
-    if first == "055":
+    rows = [("100", *bracket(-4.4375e-3)), ("045", *bracket(-3.6625e-3))]
+    if first == "045":
         rows.reverse()
     result = cmp_offset.figures(cmp_offset.read_trips(write_trips(tmp_path, rows)))
     assert result["vos_mv"] == pytest.approx(-4.4375)
-    assert result["vos_cm055_mv"] == pytest.approx(-3.6625)
-    assert result["dvos_mv"] == pytest.approx(-0.775)
+    assert result["vos_cm045_mv"] == pytest.approx(-3.6625)
+    assert result["vos_cm_mv"] == pytest.approx(-0.775)
 
 
 def test_script_prints_one_vos(tmp_path):
@@ -68,13 +68,13 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_coarse_search_fails(tmp_path):
-    rows = [("100", *bracket(1e-3, 0.1e-3)), ("055", *bracket(1e-3))]
+    rows = [("100", *bracket(1e-3, 0.1e-3)), ("045", *bracket(1e-3))]
     with pytest.raises(cmp_offset.BadRun):
         cmp_offset.figures(cmp_offset.read_trips(write_trips(tmp_path, rows)))
 
 
 def test_trip_outside_bracket_fails(tmp_path):
-    rows = [("100", 2e-3, 0.9e-3, 0.925e-3), ("055", *bracket(1e-3))]
+    rows = [("100", 2e-3, 0.9e-3, 0.925e-3), ("045", *bracket(1e-3))]
     with pytest.raises(cmp_offset.BadRun):
         cmp_offset.figures(cmp_offset.read_trips(write_trips(tmp_path, rows)))
 
@@ -85,6 +85,6 @@ def test_missing_common_mode_fails(tmp_path):
 
 
 def test_not_a_number_fails(tmp_path):
-    rows = [("100", "nan", "nan", "nan"), ("055", *bracket(1e-3))]
+    rows = [("100", "nan", "nan", "nan"), ("045", *bracket(1e-3))]
     with pytest.raises(cmp_offset.BadRun):
         cmp_offset.figures(cmp_offset.read_trips(write_trips(tmp_path, rows)))

@@ -10,7 +10,7 @@ from tests.runmeas import ROOT, printed, run_meas
 
 CASES = ROOT / "tests" / "cases"
 HEADER = "* cm_tag sign t_ns cmp_v vhalf_v inside\n"
-ORDER = [("055", 1), ("055", -1), ("100", 1), ("100", -1)]
+ORDER = [("045", 1), ("045", -1), ("100", 1), ("100", -1)]
 
 
 def write_cases(folder, rows):
@@ -26,7 +26,7 @@ def level(sign):
 # ---- Known answer ------------------------------------------------------------
 def test_known_times():
     result = cmp_speed.figures(cmp_speed.read_cases(CASES / "cmp_speed_known.txt"))
-    assert result == {"t_resolve_ns": 8.5, "t_pos_cm055_ns": 8.25, "t_neg_cm055_ns": 8.5,
+    assert result == {"t_resolve_ns": 8.5, "t_pos_cm045_ns": 8.25, "t_neg_cm045_ns": 8.5,
                       "t_pos_cm100_ns": 6.0, "t_neg_cm100_ns": 5.75}
 
 
@@ -52,15 +52,15 @@ def test_wrong_sign_fails(tmp_path, case):
 def test_no_decision_fails(tmp_path):
     rows = [(tag, sign, 155.0 if sign < 0 else 5.0, level(sign), 1) for tag, sign in ORDER]
     result = cmp_speed.figures(cmp_speed.read_cases(write_cases(tmp_path, rows)))
-    assert result["t_neg_cm055_ns"] == result["t_neg_cm100_ns"] == cmp_speed.NO_DECISION_NS
-    assert result["t_pos_cm055_ns"] == 5.0
+    assert result["t_neg_cm045_ns"] == result["t_neg_cm100_ns"] == cmp_speed.NO_DECISION_NS
+    assert result["t_pos_cm045_ns"] == 5.0
 
 
 def test_trip_outside_search_fails(tmp_path):
     rows = [(tag, sign, 5.0, level(sign), 0 if tag == "100" else 1) for tag, sign in ORDER]
     result = cmp_speed.figures(cmp_speed.read_cases(write_cases(tmp_path, rows)))
     assert result["t_pos_cm100_ns"] == cmp_speed.NO_DECISION_NS
-    assert result["t_pos_cm055_ns"] == 5.0
+    assert result["t_pos_cm045_ns"] == 5.0
 
 
 def test_script_prints_figures(tmp_path):

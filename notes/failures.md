@@ -91,3 +91,73 @@ Two builds of the array at once (signoff's fault copies) failed with a
 missing bondpad_code.py, because the kit's PCell library writes its
 preprocessed modules into the shared temporary folder as it loads. The
 layout rule runs the script under flock, so the builds take turns.
+
+## 10. Comparator input current drained the held top plates
+
+At ff, 85 C, 1.08 V every decision took about 0.64 mV off the top plate that
+sits near vref (a scratch run of the comparator at 1.0 V common mode), and
+the hold_droop bench read 1.63 LSB in common mode and 3.37 LSB differentially
+over ten decisions. Once the latch had decided, dp, dn and the tail were left
+discharged to vss for the rest of the 156 ns of clkc high, so the input
+pair's gates saw about 1 V to their channel and drew gate tunnelling current.
+The comparator now resets itself. A done signal rises once the winning latch
+output is past about 2/3 vdd and the NOR latch holds the bit, and it turns
+off the tail and the latch supply and precharges the first stage again, so
+the pair's source floats up to a threshold below its gate. The same scratch
+run then gave 12 uV a decision with the landed pair. Three attempts at the
+hold-droop rows are recorded, all on the hold_droop bench at ff, 85 C,
+1.08 V. The reset alone was not run there, because the pair was changed for
+the offset rows (entry 11) at the same time. With the 24/0.5 um pair the
+bench read 0.26 LSB in common mode and 0.19 LSB differentially at full
+scale, because the wide pair's gate to drain overlap tunnels while the
+first stage sits precharged at vdd and the other plate is near 0.1 V. The
+12/1 um pair halves that edge and gives 0.13 LSB and 0.08 LSB at full scale,
+but 0.32 LSB in common mode with the input near zero, where every decision
+is within 1 mV and the pair sits discharged until the latch resolves. Both
+rows stay pending with those figures. The remaining levers are a shorter
+evaluation (clkc high for less than half a clock, which changes the
+conversion's edges) and a smaller input pair, which costs offset.
+
+## 11. Comparator offset moved with common mode
+
+The offset change from 0.45 V to 1.0 V common mode was 0.88 mV sigma at tt
+(40 seeds) against 0.3 mV. Trip shifts for a 10 mV gate shift of single
+devices gave the cause: the first stage's gain, which divides the latch
+offset, was about 4.5 at 1.0 V and 8.6 at 0.45 V, because at 1.0 V the tail
+sits near 0.6 V and the pair leaves saturation before the latch commits.
+Three attempts are recorded. Widening the pair to 24/0.5 um for weak
+inversion left the gain at 1.0 V unchanged. A common-mode detector that
+stopped the first stage once dp and dn were a PMOS threshold below vdd fired
+at about 0.72 V, after the pair had left saturation, and the pair in triode
+then shorted dp to dn (the difference fell from 7.5 mV to 0.3 mV for 1 mV in),
+so it was dropped. A slower integration (tail 0.25/4.8 um), a stronger and
+larger latch (2/1.4 um PMOS, 1.5/4.5 um release NMOS) and the pair at
+12/1 um give 0.33 mV at tt, 0.21 mV at ss_cold and 0.50 mV at ss_hot, with
+the decision at 1 mV past the trip in at most 35.5 ns at ss_cold. Speed buys
+this figure and nothing else did. A 4.8 um long 0.15 um tail gave 0.23 mV at
+tt but 57 ns at ss_cold, and a 2.4 um long 0.3 um tail 0.51 mV in 20 ns. The
+row cmp_offset_cm stays pending with its best figure. The case for the
+fallback of design review R5 is that a redundant decision with its digital
+correction absorbs an offset change of a few LSB between the MSB and the
+last bits, whatever its cause, where the comparator alone has used up its
+speed margin for a factor of 2.7. It costs one of the three spare clocks
+and an adder in the logic, and it changes the architecture, so it gets its
+own review before it is built, once the model shows what the 0.5 mV figure
+costs in missing codes.
+
+## 12. Self-timed reset cut short the NOR latch
+
+In the first version done fell as soon as the winning output reached an
+NMOS threshold. At 0.45 V common mode, tt, one seed in 40 read no decision
+at any input, because the reset came before the NOR latch had taken the bit,
+and at ff_hot the losing sign's output never reached vdd/2. done now needs
+the winner past a 2/3 vdd inverter and the NOR latch already in the matching
+state.
+
+## 13. hold_droop stalled with the self-timed reset
+
+The hold_droop run stopped with a timestep too small at node vdd just after
+f4 at one of its three inputs at ff_hot, 1.08 V, a different input with each
+pair size. Smaller steps (0.2 ns at most) or 1e13 ohm from every node to ground
+(rshunt) let it finish, within 0.011 LSB of each other. The bench sets
+rshunt, which draws 0.1 pA at 1 V.
