@@ -8,11 +8,6 @@ hold_droop: top-plate droop of the analog core over one conversion's hold
 * droop is read at the same phase ten clocks apart. b3 (8 LSB) is raised
 * afterwards to give one LSB at the top plates.
 
-* Every node gets 1e13 ohm to ground, because the floating nodes of the
-* comparator's self-timed reset stalled the run near f4 at some inputs. It
-* draws 0.1 pA at 1 V, under 1 uV on a top plate over the hold.
-.option rshunt=1e13
-
 .param vdiff=0.95
 .param vcm=0.5
 
@@ -56,7 +51,9 @@ Ccmp cmp 0 5f
 .control
 set noaskquit
 save v(xcore.tp) v(xcore.tn)
-tran 1n 4.85u
+* Steps of at most 0.2 ns, because the run stalled at the comparator's
+* self-timed reset with the default step at some inputs and corners.
+tran 1n 4.85u 0 0.2n
 
 * ---- Droop over ten decisions, read in reset before f4 and before f14 -----------
 meas tran tp_a find v(xcore.tp) at=1390n

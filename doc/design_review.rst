@@ -67,8 +67,8 @@ signoff/pending until it exists.
      - Narrow top switches at least 0.5 um long; the comparator's gate
        leakage is counted.
      - Rows hold_droop_cm and hold_droop_diff at ff_hot with vdd at 1.08 V
-       (hold_droop bench, extracted array, comparator firing). Both are
-       missed and pending, see R15.
+       (hold_droop bench, extracted array, comparator firing). The common-mode
+       row is missed and pending, see R15.
    * - R5
      - The MSB is decided at 0.55 V common mode and the LSBs near 1.0 V. An
        offset change above 1.76 mV between them removes code 511 or 512.
@@ -152,7 +152,7 @@ signoff/pending until it exists.
        at 1.0 V and 8.6 at 0.45 V because the pair left saturation before
        the latch committed at 1.0 V. A slower integration and a larger latch
        bring the change to 0.33 mV at tt, 0.21 mV at ss_cold and 0.50 mV at
-       ss_hot (scratch runs of the cmp_offset deck, 40 seeds), after three
+       ss_hot (cmp_offset, 40 samples at each), after three
        recorded attempts (failures note, entry 11). The fallback is a
        redundant decision with digital correction, to be reviewed first.
      - Row cmp_offset_cm at tt, ss_cold and ss_hot (pending with its best
@@ -183,11 +183,12 @@ signoff/pending until it exists.
      - Partly closed. The comparator resets itself once the bit is held, so
        the input pair no longer sits at about 1 V to a discharged channel for
        the rest of clkc high (failures note, entry 10). The dc run at ff_hot
-       with vdd at 1.08 V reads every code exact. The droop is 0.13 LSB common
-       mode and 0.08 LSB differential at full scale and 0.32 LSB common mode
-       near zero input, against 0.1 and 0.05 LSB.
-     - Rows hold_droop_cm and hold_droop_diff (pending with their figures);
-       the dc rows at ff_hot.
+       with vdd at 1.08 V on the extracted array reads 512 and 768 as 511 and
+       767 and the other six codes exact. The droop is 0.14 LSB common mode
+       and 0.048 LSB differential at full scale and 0.30 LSB common mode near
+       zero input, against 0.1 and 0.05 LSB (hold_droop, extracted array).
+     - Rows hold_droop_cm (pending with its figure) and hold_droop_diff
+       (met); the dc rows at ff_hot.
    * - R16
      - The cdac schematic carried estimated loads of routes that lie outside
        the array (40 fF of tp route, the yp route to its top switch, 2 fF per

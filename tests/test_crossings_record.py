@@ -132,17 +132,11 @@ def test_row_left_out_of_report_fails(tmp_path):
         record.write_record(CONFIG, run, tmp_path / "record.md")
 
 
-def test_garbled_values_fail(tmp_path):
+@pytest.mark.parametrize("old, new, message", [("12.5", "twelve", "not a number"),
+                                               ("0.31", "0.29", "do not agree")])
+def test_garbled_or_disagreeing_values_fail(tmp_path, old, new, message):
     run = copy_run(tmp_path)
     values_path = run / record.VALUES_FILE
-    values_path.write_text(values_path.read_text().replace("12.5", "twelve"))
-    with pytest.raises(record.BadRecord, match="not a number"):
-        record.write_record(CONFIG, run, tmp_path / "record.md")
-
-
-def test_values_that_disagree_with_report_fail(tmp_path):
-    run = copy_run(tmp_path)
-    values_path = run / record.VALUES_FILE
-    values_path.write_text(values_path.read_text().replace("0.31", "0.29"))
-    with pytest.raises(record.BadRecord, match="do not agree"):
+    values_path.write_text(values_path.read_text().replace(old, new))
+    with pytest.raises(record.BadRecord, match=message):
         record.write_record(CONFIG, run, tmp_path / "record.md")

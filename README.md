@@ -5,7 +5,9 @@ delivered as hard IP on IHP SG13G2 for the bridge and capacitive sensor
 channels of a sensor hub. Each input samples onto its own half of a split
 capacitor DAC with a unit bridging capacitor and a sub-array of doubled units,
 the MSB is decided during sampling, and a double-tail dynamic comparator with
-a NOR latch drives a synchronous SAR controller in SystemVerilog. It runs from
+a self-timed reset and a NOR latch drives a synchronous SAR controller in
+SystemVerilog. The capacitor array is drawn common-centroid from the kit's
+MIM unit cell and simulated from its extracted netlist. It runs from
 1.08 to 1.32 V and from -40 to 85 C, with a 3.2 MHz clock and references of 0
 and 1.0 V, so the full scale is +-1.0 V differential and 1 LSB is 1.953 mV.
 One conversion takes 16 clocks, and the first four hold the sample and the MSB
@@ -46,38 +48,62 @@ sampling gates ramp on over about 25 ns after r1 and turn off within 0.4 ns.
 
 ## 3. Results
 
-The table gives each row of the specification that has a bench, with the run
-that made it. Every figure is from the schematic (estimated wire loads, no
-drawn layout yet) unless it says otherwise. Rows not met or not built are
-listed in `signoff/pending`, which CI prints.
+The table gives each row of the specification and each own row that has a
+bench, with the run that made it. The converter benches (dc, power,
+input_step, hold_droop) and the array's bit steps simulate the drawn array
+from its extracted netlist (capacitance only) with the other blocks as
+schematics, and the route loads outside the array are estimated. The
+comparator, switch and driver benches simulate their block's schematic
+alone. Rows not met or not built are listed in `signoff/pending`, which CI
+prints.
 
-All figures below come from one `signoff run signoff/sar10.toml`, which
-ended SIGNOFF OPEN because the model and logic rows are not built yet.
+All figures below come from one local `signoff run signoff/sar10.toml` on
+2026-12-25 (4 cores, 30 min for the rows), except the two hold-droop rows,
+which come from `signoff sim signoff/sar10.toml hold_droop` at ff_hot with
+vdd at 1.08 V after the bench's step was limited. The run ended SIGNOFF FAIL
+only because cmp_offset_cm was not yet listed in `signoff/pending`; with it
+listed, the same figures give SIGNOFF OPEN. In that run hold_droop_diff read 0.075 LSB
+with the default step and was missed.
 
-| row              | limit             | result | bench and corners |
-|------------------|-------------------|--------|-------------------|
-| codes_typ        | at most 1 LSB     | 1 LSB: codes 24 and 1000 read 23 and 1001, the other six exact | dc, tt, 8 inputs |
-| codes_corners    | at most 2 LSB     | 1 LSB: at ss_cold and ss_hot as at tt; at ff_hot 255, 527 and 768 read 254, 528 and 769 | dc, all four corners |
-| top and sub nodes | inside the rails | 0.013 to 1.156 V over the judged conversion | dc, all four corners |
-| cmp_resolve      | at most 40 ns     | 8.43 ns, worst of 40 samples (8.03 to 8.43 ns) | cmp_speed, ss_cold |
-| cmp_offset_sigma | at most 5 mV      | 2.47 mV sigma of 40 samples | cmp_offset, tt |
-| switch_ron       | at most 20 kohm   | 0.91 kohm at vdd/2, spread 1.18 kohm over 0 to 1.0 V | sw_ron, ss_cold |
-| power            | at most 5 uW      | 1.44 uW (1.26 uW vdd, 0.18 uW reference) | power, tt |
-| bridge_step (own row) | 0.1 to 0.45 LSB | 0.30 to 0.32 LSB | cdac_step, all four corners |
+| row              | limit             | result | bench, corners and view |
+|------------------|-------------------|--------|-------------------------|
+| codes_typ        | at most 1 LSB     | 1 LSB: 512 and 768 read 511 and 767, the other six exact | dc, tt, 8 inputs, extracted array |
+| codes_corners    | at most 2 LSB     | 1 LSB: the same two codes at every corner | dc, all four corners, extracted array |
+| top and sub nodes | inside the rails | 0.016 to 1.074 V over the judged conversion | dc, all four corners, extracted array |
+| cmp_resolve      | at most 40 ns     | 33.7 ns, worst of 40 samples (31.4 to 33.7 ns), 1 mV past the trip at 0.45 V and 1.0 V common mode | cmp_speed, ss_cold, schematic |
+| cmp_offset_sigma | at most 5 mV      | 2.17 mV sigma of 40 samples | cmp_offset, tt, schematic |
+| switch_ron       | at most 20 kohm   | 0.91 kohm at vdd/2 | sw_ron, ss_cold, schematic |
+| power            | at most 5 uW      | 2.47 uW (2.17 uW vdd, 0.30 uW reference) | power, tt, extracted array |
+| bridge_step (own row) | 0.1 to 0.45 LSB | 0.427 to 0.431 LSB | cdac_step, all four corners, extracted array |
+| cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.50 mV at ss_hot, 0.33 mV at tt, 0.21 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
+| input_step_high (own row) | at most 0.2 V | 0.024 V above vdd at ss_cold | input_step, all four corners, extracted array |
+| input_step_low (own row) | at most 0.2 V | 0 V | input_step, all four corners, extracted array |
+| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.30 LSB with the input near zero, 0.14 LSB at full scale | hold_droop, ff_hot at 1.08 V, extracted array |
+| hold_droop_diff (own row) | at most 0.05 LSB | 0.048 LSB at full scale, a margin within the bench's step accuracy (0.075 LSB with the default step) | hold_droop, ff_hot at 1.08 V, extracted array |
+| driver_tau (own row) | at most 15 ns | 8.86 ns at ss_cold | drv_tau, all four corners, schematic |
 | model_agrees, sndr, no_missing_codes, inl | | not built | model |
 | logic_bench, logic_setup, logic_hold, logic_routed | | not built | logic bench, OpenROAD flow |
 
-The change of comparator offset between 0.55 V and 1.0 V common mode is 0.77
-mV sigma in the same cmp_offset run, against a design target of 0.3 mV, and
-stands in `signoff/pending`. One dc run at tt takes 74 s of CPU time.
-The waveforms of one dc run at tt are in `doc/dc_tt.png` (made by
-`make plots`, schematic).
+The comparator's self-timed reset raised the analog power from 1.46 uW to
+2.47 uW, because its latch conducts against its release devices for the
+slower integration. Before that change, the dc run at ff_hot with vdd at
+1.08 V read 24, 527 and 1000 as 25, 528 and 999; it now reads 512 and 768
+as 511 and 767 and the other six codes exact (extracted array). The array's
+own configuration, `signoff/cdac.toml`, ends SIGNOFF OPEN on its yp_all row
+(14.1 fF against 3 fF), with zero DRC errors and an LVS match. The block
+benches were run once at four corner crossings outside CI (`make
+crossings`), and `notes/crossings.md` records every figure. The waveforms of one
+dc run at tt in `doc/dc_tt.png` (made by `make plots`) come from an earlier
+run of the schematic array with the comparator before its self-timed reset,
+and have not been remade.
 
 ## 4. Set-up and use
 
 The project needs ngspice 45 with d_cosim, Verilator 5, make and a C++
-compiler, Python 3.11 with numpy and pytest (matplotlib for `make plots` only), the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Two commands do the
+compiler, Magic and KLayout's Python module (as `$PYTHON_EXE`) for the array's
+layout and extraction, Python 3.11 with numpy and pytest (matplotlib for
+`make plots` only), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. Two commands do the
 whole set-up on a fresh machine:
 
 | command        | what it does |
@@ -114,5 +140,7 @@ The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
 | meas/     | measurement scripts that read a bench's run folder |
 | tests/    | tests of the measurement scripts, test cases and planted faults |
 | signoff/  | sign-off configuration, locked limits and the pending list |
-| notes/    | error budget of the array and design failures met |
-| doc/      | design review findings |
+| layout/   | the array's layout script, its plot and the own check of two kit rules |
+| crossings/ | the corner crossings' configuration, make target and record script |
+| notes/    | error budget of the array, design failures met and the crossings record |
+| doc/      | design review findings and the array's floorplan plot |

@@ -111,10 +111,14 @@ the offset rows (entry 11) at the same time. With the 24/0.5 um pair the
 bench read 0.26 LSB in common mode and 0.19 LSB differentially at full
 scale, because the wide pair's gate to drain overlap tunnels while the
 first stage sits precharged at vdd and the other plate is near 0.1 V. The
-12/1 um pair halves that edge and gives 0.13 LSB and 0.08 LSB at full scale,
-but 0.32 LSB in common mode with the input near zero, where every decision
-is within 1 mV and the pair sits discharged until the latch resolves. Both
-rows stay pending with those figures. The remaining levers are a shorter
+12/1 um pair halves that edge and gives 0.14 LSB and 0.048 LSB at full scale,
+but 0.30 LSB in common mode with the input near zero, where every decision
+is within 1 mV and the pair sits discharged until the latch resolves (both
+on the extracted array, with the bench's step limited as in entry 13). The dc run at ff, 85 C, 1.08 V, which read 24, 527
+and 1000 as 25, 528 and 999 before, reads 512 and 768 as 511 and 767 and the
+other six codes exact on the extracted array. The common-mode row stays
+pending with its figure. The differential row is met, but with the default
+step it read 0.075 LSB, so its margin lies within the bench's accuracy. The remaining levers are a shorter
 evaluation (clkc high for less than half a clock, which changes the
 conversion's edges) and a smaller input pair, which costs offset.
 
@@ -132,9 +136,10 @@ at about 0.72 V, after the pair had left saturation, and the pair in triode
 then shorted dp to dn (the difference fell from 7.5 mV to 0.3 mV for 1 mV in),
 so it was dropped. A slower integration (tail 0.25/4.8 um), a stronger and
 larger latch (2/1.4 um PMOS, 1.5/4.5 um release NMOS) and the pair at
-12/1 um give 0.33 mV at tt, 0.21 mV at ss_cold and 0.50 mV at ss_hot, with
-the decision at 1 mV past the trip in at most 35.5 ns at ss_cold. Speed buys
-this figure and nothing else did. A 4.8 um long 0.15 um tail gave 0.23 mV at
+12/1 um give 0.33 mV at tt, 0.21 mV at ss_cold and 0.50 mV at ss_hot
+(cmp_offset, 40 samples at each), with the decision at 1 mV past the trip in
+at most 33.7 ns at ss_cold in a scratch run of the cmp_speed deck over 40
+seeds. Of the levers tried, only a slower integration moved the figure. A 4.8 um long 0.15 um tail gave 0.23 mV at
 tt but 57 ns at ss_cold, and a 2.4 um long 0.3 um tail 0.51 mV in 20 ns. The
 row cmp_offset_cm stays pending with its best figure. The case for the
 fallback of design review R5 is that a redundant decision with its digital
@@ -156,8 +161,11 @@ state.
 
 ## 13. hold_droop stalled with the self-timed reset
 
-The hold_droop run stopped with a timestep too small at node vdd just after
-f4 at one of its three inputs at ff_hot, 1.08 V, a different input with each
-pair size. Smaller steps (0.2 ns at most) or 1e13 ohm from every node to ground
-(rshunt) let it finish, within 0.011 LSB of each other. The bench sets
-rshunt, which draws 0.1 pA at 1 V.
+The hold_droop run stopped with a timestep too small at node vdd during a
+decision at one of its three inputs at ff_hot, 1.08 V, a different input
+with each pair size, and at the ss_cold_high crossing. Steps of at most
+0.2 ns let every case finish. 1e13 ohm from every node to ground (rshunt)
+mended the ff_hot case within 0.011 LSB of the shorter steps but not the
+crossing, so the bench limits the step. The shorter step also moved the
+differential droop at ff_hot from 0.075 LSB to 0.048 LSB and the common-mode
+droop from 0.32 LSB to 0.30 LSB.
