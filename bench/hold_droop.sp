@@ -8,6 +8,11 @@ hold_droop: top-plate droop of the analog core over one conversion's hold
 * droop is read at the same phase ten clocks apart. b3 (8 LSB) is raised
 * afterwards to give one LSB at the top plates.
 
+* Every node also gets 1e13 ohm to ground, which the ss_cold_high crossing
+* needs beside the short steps. It draws 0.1 pA at 1 V, under 1 uV on a top
+* plate over the hold.
+.option rshunt=1e13
+
 .param vdiff=0.95
 .param vcm=0.5
 

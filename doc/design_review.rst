@@ -67,8 +67,8 @@ signoff/pending until it exists.
      - Narrow top switches at least 0.5 um long; the comparator's gate
        leakage is counted.
      - Rows hold_droop_cm and hold_droop_diff at ff_hot with vdd at 1.08 V
-       (hold_droop bench, extracted array, comparator firing). The common-mode
-       row is missed and pending, see R15.
+       (hold_droop bench, extracted array, comparator firing). Both are missed
+       and pending, see R15.
    * - R5
      - The MSB is decided at 0.55 V common mode and the LSBs near 1.0 V. An
        offset change above 1.76 mV between them removes code 511 or 512.
@@ -184,11 +184,11 @@ signoff/pending until it exists.
        the input pair no longer sits at about 1 V to a discharged channel for
        the rest of clkc high (failures note, entry 10). The dc run at ff_hot
        with vdd at 1.08 V on the extracted array reads 512 and 768 as 511 and
-       767 and the other six codes exact. The droop is 0.14 LSB common mode
-       and 0.048 LSB differential at full scale and 0.30 LSB common mode near
+       767 and the other six codes exact. The droop is 0.13 LSB common mode
+       and 0.057 LSB differential at full scale and 0.31 LSB common mode near
        zero input, against 0.1 and 0.05 LSB (hold_droop, extracted array).
-     - Rows hold_droop_cm (pending with its figure) and hold_droop_diff
-       (met); the dc rows at ff_hot.
+     - Rows hold_droop_cm and hold_droop_diff (pending with their figures);
+       the dc rows at ff_hot.
    * - R16
      - The cdac schematic carried estimated loads of routes that lie outside
        the array (40 fF of tp route, the yp route to its top switch, 2 fF per

@@ -60,10 +60,9 @@ prints.
 All figures below come from one local `signoff run signoff/sar10.toml` on
 2026-12-25 (4 cores, 30 min for the rows), except the two hold-droop rows,
 which come from `signoff sim signoff/sar10.toml hold_droop` at ff_hot with
-vdd at 1.08 V after the bench's step was limited. The run ended SIGNOFF FAIL
+vdd at 1.08 V after the bench's step was limited and rshunt added. The run ended SIGNOFF FAIL
 only because cmp_offset_cm was not yet listed in `signoff/pending`; with it
-listed, the same figures give SIGNOFF OPEN. In that run hold_droop_diff read 0.075 LSB
-with the default step and was missed.
+listed, the same figures give SIGNOFF OPEN.
 
 | row              | limit             | result | bench, corners and view |
 |------------------|-------------------|--------|-------------------------|
@@ -78,8 +77,8 @@ with the default step and was missed.
 | cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.50 mV at ss_hot, 0.33 mV at tt, 0.21 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
 | input_step_high (own row) | at most 0.2 V | 0.024 V above vdd at ss_cold | input_step, all four corners, extracted array |
 | input_step_low (own row) | at most 0.2 V | 0 V | input_step, all four corners, extracted array |
-| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.30 LSB with the input near zero, 0.14 LSB at full scale | hold_droop, ff_hot at 1.08 V, extracted array |
-| hold_droop_diff (own row) | at most 0.05 LSB | 0.048 LSB at full scale, a margin within the bench's step accuracy (0.075 LSB with the default step) | hold_droop, ff_hot at 1.08 V, extracted array |
+| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.31 LSB with the input near zero, 0.13 LSB at full scale | hold_droop, ff_hot at 1.08 V, extracted array |
+| hold_droop_diff (own row) | at most 0.05 LSB | missed: 0.057 LSB at full scale (0.048 to 0.075 LSB with other step settings) | hold_droop, ff_hot at 1.08 V, extracted array |
 | driver_tau (own row) | at most 15 ns | 8.86 ns at ss_cold | drv_tau, all four corners, schematic |
 | model_agrees, sndr, no_missing_codes, inl | | not built | model |
 | logic_bench, logic_setup, logic_hold, logic_routed | | not built | logic bench, OpenROAD flow |

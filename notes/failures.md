@@ -111,14 +111,15 @@ the offset rows (entry 11) at the same time. With the 24/0.5 um pair the
 bench read 0.26 LSB in common mode and 0.19 LSB differentially at full
 scale, because the wide pair's gate to drain overlap tunnels while the
 first stage sits precharged at vdd and the other plate is near 0.1 V. The
-12/1 um pair halves that edge and gives 0.14 LSB and 0.048 LSB at full scale,
-but 0.30 LSB in common mode with the input near zero, where every decision
+12/1 um pair halves that edge and gives 0.13 LSB and 0.057 LSB at full scale,
+but 0.31 LSB in common mode with the input near zero, where every decision
 is within 1 mV and the pair sits discharged until the latch resolves (both
 on the extracted array, with the bench's step limited as in entry 13). The dc run at ff, 85 C, 1.08 V, which read 24, 527
 and 1000 as 25, 528 and 999 before, reads 512 and 768 as 511 and 767 and the
-other six codes exact on the extracted array. The common-mode row stays
-pending with its figure. The differential row is met, but with the default
-step it read 0.075 LSB, so its margin lies within the bench's accuracy. The remaining levers are a shorter
+other six codes exact on the extracted array. Both rows stay pending with
+those figures. The differential figure moves between 0.048 and 0.075 LSB
+with the bench's step settings (entry 13), so it lies within the bench's
+accuracy of its limit. The remaining levers are a shorter
 evaluation (clkc high for less than half a clock, which changes the
 conversion's edges) and a smaller input pair, which costs offset.
 
@@ -164,8 +165,8 @@ state.
 The hold_droop run stopped with a timestep too small at node vdd during a
 decision at one of its three inputs at ff_hot, 1.08 V, a different input
 with each pair size, and at the ss_cold_high crossing. Steps of at most
-0.2 ns let every case finish. 1e13 ohm from every node to ground (rshunt)
-mended the ff_hot case within 0.011 LSB of the shorter steps but not the
-crossing, so the bench limits the step. The shorter step also moved the
-differential droop at ff_hot from 0.075 LSB to 0.048 LSB and the common-mode
-droop from 0.32 LSB to 0.30 LSB.
+0.2 ns or 1e13 ohm from every node to ground (rshunt) each let the ff_hot
+case finish, but the crossing needed both, so the bench sets both. At ff_hot the
+differential droop read 0.075 LSB with rshunt alone, 0.048 LSB with the short
+steps alone and 0.057 LSB with both, and the common-mode droop 0.32, 0.30
+and 0.31 LSB.
