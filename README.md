@@ -113,7 +113,9 @@ whole set-up on a fresh machine:
 `signoff run signoff/sar10.toml` judges every row over the corners and the
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
-is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
+is not a sign-off. `.ci/run` installs what the tests use and calls `make test`;
+on a clean clone with an empty HOME it passed in 17 min on 8 cores (129 CPU-min)
+on 2026-12-25, ending SIGNOFF OPEN for both configurations.
 
 ## 5. Ports
 
