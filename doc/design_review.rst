@@ -93,8 +93,10 @@ signoff/pending until it exists.
      - medium
      - The error equation carries the dummy and the yp parasitic, yp is held
        under 3 fF and the budget carries 0.55 mV.
-     - Error budget note; cdac_step bench (row bridge_step); the extracted
-       array in the dc bench is later work (pending).
+     - Error budget note; row bridge_step (cdac_step, extracted array);
+       rows codes_typ and codes_corners with the extracted array in the dc
+       bench; the yp rows of signoff/cdac.toml, where yp_all is missed and
+       pending.
    * - R8
      - The comparator noise was budgeted at 0.55 V common mode, but the
        finest decisions are made near 1.0 V where the input pair's gm/I is
@@ -123,7 +125,9 @@ signoff/pending until it exists.
      - cdac_step sweeps an added coupling of 0 to 4 fF (schematic, tt:
        -0.07, -0.46, -0.84 and -1.21 LSB at 1 to 4 fF) and holds the
        main-LSB step in row bridge_step at every corner. The extracted
-       couplings and the model are later work (pending).
+       couplings are held by rows tp_yp, tp_b2, tp_b1 and tp_b0 of
+       signoff/cdac.toml (cdac_cap, extracted); the model is later work
+       (pending).
    * - R11
      - After a full-scale input step between two samples, as a near-Nyquist
        sine gives, tp rose to 1.48 V at r1 at ss, 1.08 V, -40 C, 0.4 V above
@@ -172,8 +176,10 @@ signoff/pending until it exists.
      - None in the circuit now. A 1 Cu termination in place of the 2Cu dummy
        nulls the error to first order and is the first lever once the
        specification stands. The model must reproduce the error.
-     - Rows codes_typ and codes_corners on the extracted array (24 and 1000
-       still read 23 and 1001 at tt); the model's agree row (pending).
+     - Rows codes_typ and codes_corners on the extracted array. With the
+       comparator's self-timed reset 24 and 1000 read exact and 512 and 768
+       read 511 and 767 at every corner (signoff run of signoff/sar10.toml);
+       the model's agree row (pending).
    * - R15
      - About 8 nA flowed into each comparator input while it evaluated at
        ff, 85 C, 1.08 V. Codes 24 and 1000 read 25 and 999 and 527 read 528

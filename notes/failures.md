@@ -170,3 +170,14 @@ case finish, but the crossing needed both, so the bench sets both. At ff_hot the
 differential droop read 0.075 LSB with rshunt alone, 0.048 LSB with the short
 steps alone and 0.057 LSB with both, and the common-mode droop 0.32, 0.30
 and 0.31 LSB.
+
+## 14. Comparator offset above its limit at fast, hot and the low supply
+
+At the ff, 85 C, 1.08 V crossings (both passive settings) cmp_offset read
+5.16 mV sigma of 8 samples against the 5 mV that the specification sets at
+typical, and the offset change with common mode 0.77 mV. The cause was not
+analysed with its own runs. The likely one is the same as in entry 11: at
+1.0 V common mode with low thresholds and the low supply the tail sits
+highest, the pair leaves saturation earliest and the latch offset reaches the
+input almost undivided. No fix is built, and both crossing rows stand in
+signoff/pending.
