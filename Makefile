@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test pytest signoff plots clean
+.PHONY: all convert test pytest signoff plots clean logic-bench flow
 all: logic
 
 include logic/logic.mk
@@ -15,6 +15,13 @@ include crossings/crossings.mk
 # signoff sim prints each input's code, ideal code and error.
 convert: logic layout
 	signoff sim signoff/sar10.toml dc --corner tt
+
+# ---- SAR logic: testbenches in Icarus and the OpenROAD flow -------------------
+logic-bench:
+	python3 -m meas.logic_bench
+
+flow:
+	flow/run.sh
 
 # ---- Tests ------------------------------------------------------------------
 # pytest exits with 5 when it collects nothing, which is no failure here.

@@ -85,7 +85,10 @@ module sar_logic (
   // ---- Gated outputs ---------------------------------------------------------
   // fire changes only while clk is high, and sampled and track are clocked on
   // opposite edges, so neither gate can glitch. The fire to clkc path must
-  // settle within the high phase and is timed as a clock-gating check.
+  // settle within the high phase and must not change before the rising edge
+  // has closed the gate. The flow's report times both as a data check across
+  // the gate, because OpenSTA infers no gating check on a gate that drives
+  // only a port.
   assign clkc   = fire & ~clk;
   assign topr_n = sampled | ~track;
   assign smp    = track;

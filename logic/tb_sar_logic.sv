@@ -1,0 +1,307 @@
+// ----------------------------------------------------------------------------
+// tb_sar_logic.sv : self-checking testbench of the SAR logic
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_sar_logic;
+
+  localparam real    PERIOD    = 312.5;
+  localparam real    LSB       = 2.0 / 1024.0;
+  localparam integer CODES     = 1024;
+  localparam integer EXTRA     = 8;
+  localparam integer INPUTS    = CODES + EXTRA;
+  localparam integer SHOWN     = 20;
+  localparam integer MAX_CLOCKS = 20000;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       cmp;
+  logic       smp, hold, topr_n, en, clkc, valid;
+  logic [8:0] dp, dn;
+  logic [9:0] code;
+
+  sar_logic dut (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .cmp    (cmp),
+    .smp    (smp),
+    .hold   (hold),
+    .topr_n (topr_n),
+    .en     (en),
+    .clkc   (clkc),
+    .dp     (dp),
+    .dn     (dn),
+    .code   (code),
+    .valid  (valid)
+  );
+
+  tb_sar_array array (
+    .rst_n  (rst_n),
+    .topr_n (topr_n),
+    .clkc   (clkc),
+    .dp     (dp),
+    .dn     (dn),
+    .cmp    (cmp)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // ---- Check counting -----------------------------------------------------------
+  integer checks   = 0;
+  integer failures = 0;
+
+  task automatic check(input string what, input logic [9:0] seen, input logic [9:0] wanted);
+    checks = checks + 1;
+    if (seen !== wanted) begin
+      failures = failures + 1;
+      if (failures <= SHOWN)
+        $display("FAIL %0t ns: %s is %b, expected %b", $realtime, what, seen, wanted);
+    end
+  endtask
+
+  // ---- Sequence table -----------------------------------------------------------
+  // One row a clock cycle, cycle k running from rk to r(k+1); 0 is the reset
+  // state, which holds from rst_n low to the first rising edge after release.
+  // Columns: smp hold en, topr_n after r and after f, clkc after f, valid.
+  // The architecture leaves the fall of en open; the table takes r16, one
+  // clock ahead of the TGs closing at r1, as the logic does.
+  logic [6:0] table_row [0:16];
+  initial begin
+    //                smp hold en topr_r topr_f clkc_f valid
+    table_row[0]  = 7'b1___1___0__0______0______0______0;
+    table_row[1]  = 7'b1___1___0__0______0______0______0;
+    table_row[2]  = 7'b1___1___0__0______0______0______0;
+    table_row[3]  = 7'b1___1___0__0______1______0______0;
+    table_row[4]  = 7'b0___0___1__1______1______1______0;
+    table_row[5]  = 7'b0___0___1__1______1______1______0;
+    table_row[6]  = 7'b0___0___1__1______1______1______0;
+    table_row[7]  = 7'b0___0___1__1______1______1______0;
+    table_row[8]  = 7'b0___0___1__1______1______1______0;
+    table_row[9]  = 7'b0___0___1__1______1______1______0;
+    table_row[10] = 7'b0___0___1__1______1______1______0;
+    table_row[11] = 7'b0___0___1__1______1______1______0;
+    table_row[12] = 7'b0___0___1__1______1______1______0;
+    table_row[13] = 7'b0___0___1__1______1______1______0;
+    table_row[14] = 7'b0___0___1__1______1______0______1;
+    table_row[15] = 7'b0___0___1__1______1______0______0;
+    table_row[16] = 7'b0___0___0__1______1______0______0;
+  end
+
+  // Branch drives: r1 sets the sub-array to vref, r4 drops every branch to
+  // vss, and r5 to r13 raise branch 13 - k on the side the comparator found
+  // lower at the previous falling edge.
+  localparam logic [8:0] TRACKING = 9'b000_000_111;
+
+  integer     cycle = 0;
+  logic [8:0] want_dp = TRACKING;
+  logic [8:0] want_dn = TRACKING;
+  logic [9:0] want_code = 10'd0;
+  logic [9:0] sampled_code = 10'd0;
+  integer     sampled_input = -1;
+  integer     converted = 0;
+  logic       pending = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle     <= 0;
+      want_dp   <= TRACKING;
+      want_dn   <= TRACKING;
+      want_code <= 10'd0;
+    end else begin
+      cycle <= (cycle == 16) ? 1 : cycle + 1;
+      case (cycle + 1)
+        1, 17: begin
+          want_dp <= TRACKING;
+          want_dn <= TRACKING;
+        end
+        4: begin
+          want_dp <= 9'd0;
+          want_dn <= 9'd0;
+        end
+        5, 6, 7, 8, 9, 10, 11, 12, 13:
+          if (array.decision)
+            want_dp[13 - (cycle + 1)] <= 1'b1;
+          else
+            want_dn[13 - (cycle + 1)] <= 1'b1;
+        14: begin
+          want_code <= sampled_code;
+          converted <= converted + 1;
+          pending   <= 1'b0;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // ---- Edge by edge comparison -------------------------------------------------
+  logic [6:0] row;
+
+  task automatic compare(input bit low_phase, input string where);
+    string at;
+    row = table_row[cycle];
+    at = $sformatf("%s cycle %0d", where, cycle);
+    check({at, " smp"},    smp,    row[6]);
+    check({at, " hold"},   hold,   row[5]);
+    check({at, " en"},     en,     row[4]);
+    check({at, " topr_n"}, topr_n, low_phase ? row[2] : row[3]);
+    check({at, " clkc"},   clkc,   low_phase ? row[1] : 1'b0);
+    check({at, " valid"},  valid,  row[0]);
+    check({at, " dp"},     dp,     want_dp);
+    check({at, " dn"},     dn,     want_dn);
+    check({at, " code"},   code,   want_code);
+  endtask
+
+  initial begin
+    #(PERIOD / 4);
+    forever begin
+      #(PERIOD / 2) compare(1'b0, "after r");
+      #(PERIOD / 2) compare(1'b1, "after f");
+    end
+  end
+
+  // ---- Inputs -------------------------------------------------------------------
+  // Every code once in a shuffled order, each inside its code bin, then the
+  // two ends of the scale and inputs beyond them.
+  real    input_diff [0:INPUTS - 1];
+  integer input_code [0:INPUTS - 1];
+  integer next_input = 0;
+  logic [31:0] seed = 32'h5a3c_1e07;
+
+  function automatic logic [31:0] random_word();
+    seed = seed ^ (seed << 13);
+    seed = seed ^ (seed >> 17);
+    seed = seed ^ (seed << 5);
+    return seed;
+  endfunction
+
+  function automatic real inside_bin(input integer bin);
+    real fraction;
+    fraction = 0.1 + 0.8 * (random_word() % 1000) / 1000.0;
+    return -1.0 + (bin + fraction) * LSB;
+  endfunction
+
+  integer order [0:CODES - 1];
+  integer swap, other;
+
+  initial begin
+    for (int index = 0; index < CODES; index++)
+      order[index] = index;
+    for (int index = CODES - 1; index > 0; index--) begin
+      other = random_word() % (index + 1);
+      swap = order[index];
+      order[index] = order[other];
+      order[other] = swap;
+    end
+    for (int index = 0; index < CODES; index++) begin
+      input_diff[index] = inside_bin(order[index]);
+      input_code[index] = order[index];
+    end
+    input_diff[CODES + 0] = -1.0 + 0.02 * LSB;   input_code[CODES + 0] = 0;
+    input_diff[CODES + 1] =  1.0 - 0.02 * LSB;   input_code[CODES + 1] = 1023;
+    input_diff[CODES + 2] = -0.02 * LSB;         input_code[CODES + 2] = 511;
+    input_diff[CODES + 3] =  0.02 * LSB;         input_code[CODES + 3] = 512;
+    input_diff[CODES + 4] = -1.05;               input_code[CODES + 4] = 0;
+    input_diff[CODES + 5] =  1.05;               input_code[CODES + 5] = 1023;
+    input_diff[CODES + 6] = -1.20;               input_code[CODES + 6] = 0;
+    input_diff[CODES + 7] =  1.20;               input_code[CODES + 7] = 1023;
+  end
+
+  task automatic apply_input(input integer index);
+    array.vinp = 0.5 + input_diff[index] / 2.0;
+    array.vinn = 0.5 - input_diff[index] / 2.0;
+  endtask
+
+  // The next input is applied half a clock after each sampling instant, so
+  // the held sample must not follow it.
+  always @(posedge topr_n) begin
+    if (next_input < INPUTS) begin
+      sampled_input = next_input;
+      sampled_code  = input_code[next_input];
+      pending       = 1'b1;
+      next_input    = next_input + 1;
+      #(PERIOD / 2);
+      if (next_input < INPUTS)
+        apply_input(next_input);
+    end
+  end
+
+  // A conversion cut short by reset is repeated with the same input
+  always @(negedge rst_n) begin
+    if (pending) begin
+      pending    = 1'b0;
+      next_input = sampled_input;
+      apply_input(next_input);
+    end
+  end
+
+  // ---- Codes ----------------------------------------------------------------------
+  always @(posedge clk) begin
+    #(PERIOD / 8);
+    if (valid === 1'b1)
+      check($sformatf("code of input %0d", sampled_input), code, sampled_code);
+  end
+
+  // ---- Resets in mid-conversion --------------------------------------------------
+  // Each reset is asserted between edges at the listed cycle and released
+  // 10 ns after a rising edge, as the hub's synchroniser does.
+  task automatic reset_at(input integer at_cycle, input real offset, input integer clocks);
+    wait (cycle == at_cycle);
+    #(offset);
+    rst_n = 1'b0;
+    #2;
+    compare(offset >= PERIOD / 2, "reset");
+    repeat (clocks) @(posedge clk);
+    #10 rst_n = 1'b1;
+  endtask
+
+  // A logic that stops converting would leave the waits below hanging
+  initial begin
+    repeat (MAX_CLOCKS) @(posedge clk);
+    failures = failures + 1;
+    $display("FAIL no end after %0d clocks, %0d of %0d inputs taken", MAX_CLOCKS, next_input, INPUTS);
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+  // Switching activity for the flow's power figure
+  string activity;
+  initial begin
+    if ($value$plusargs("vcd=%s", activity)) begin
+      $dumpfile(activity);
+      $dumpvars(0, dut);
+    end
+  end
+
+  initial begin
+    rst_n = 1'bx;
+    apply_input(0);
+    #1 rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #10 rst_n = 1'b1;
+
+    wait (next_input == 100);
+    reset_at(7, 40.0, 2);
+    wait (next_input == 300);
+    reset_at(12, 200.0, 1);
+    wait (next_input == 500);
+    reset_at(3, 170.0, 1);
+    wait (next_input == 700);
+    reset_at(14, 60.0, 3);
+    wait (next_input == 900);
+    reset_at(4, 250.0, 1);
+
+    wait (next_input == INPUTS);
+    repeat (20) @(posedge clk);
+    $display("inputs = %0d", INPUTS);
+    $display("conversions = %0d", converted);
+    $display("checks = %0d", checks);
+    if (converted != INPUTS) begin
+      failures = failures + 1;
+      $display("FAIL %0d conversions for %0d inputs", converted, INPUTS);
+    end
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule
