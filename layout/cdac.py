@@ -24,7 +24,7 @@ HALF = UNIT / 2
 M5_EDGE = 0.6              # bottom plate beyond the MIM
 PITCH = 5.0
 COLUMNS = 16
-SHIELD_Y = 43.2            # leaves room for the tp and tn taps above main row 7
+SHIELD_Y = 63.2            # leaves room for the tp and tn taps above the last dummy row
 STRAP = 1.64               # TopMetal1 strap width
 SPINE = 2.0                # TopMetal2 width
 LINE, LINE_PITCH = 0.3, 0.62
@@ -37,6 +37,12 @@ BUS, BUS_PITCH = 0.4, 0.8
 # units is common-centroid. The N half is the P half mirrored in x, with P rows
 # 0 3 4 7 mapped to N rows 1 5 2 6, so a linear gradient moves tp and tn alike.
 # b3 and c share the partner pair at the centre, b4 takes the other one.
+#
+# A row of dummies follows main rows 1, 3, 5 and 7, so the main rows stand in
+# pairs of one P and one N row between dummy rows. Every main row then has one
+# neighbour of the other half and one row of dummies, and tp and tn see the
+# same parasitics. Without them the P rows, which hold both edges and the
+# centre pair, load tp with about 9 fF more to ground than tn.
 #
 # The sub-arrays sit at the top edge, so yp and yn reach their top switch in a
 # few um. Each is a 4 x 4 common-centroid block about its own centre, which sets
@@ -52,6 +58,7 @@ BUS, BUS_PITCH = 0.4, 0.8
 # branches, 2 1 0 d sub-array branches. Columns -1 and 16 are the dummy ring.
 P_ROWS = {0: "8786878587868788", 3: "7868785348786878"}
 N_ROW_OF = {0: 1, 3: 5, 4: 2, 7: 6}
+SPACED = (1, 3, 5, 7)
 BLOCK = ["212d", "2021", "1202", "d212"]
 BRANCH = {"8": "b8", "7": "b7", "6": "b6", "5": "b5", "4": "b4", "3": "b3", "c": "bc",
           "2": "b2", "1": "b1", "0": "b0", "d": "bd"}
@@ -73,7 +80,13 @@ def grid():
     rows = [(-PITCH, None, "v" * 18)]
     halves = {row: ("p", text) for row, text in main.items()}
     halves.update({N_ROW_OF[row]: ("n", text[::-1]) for row, text in main.items()})
-    rows += [(row * PITCH, halves[row][0], "v" + halves[row][1] + "v") for row in range(8)]
+    y = 0.0
+    for row in range(8):
+        rows.append((y, halves[row][0], "v" + halves[row][1] + "v"))
+        y += PITCH
+        if row in SPACED:
+            rows.append((y, None, "v" * 18))
+            y += PITCH
     sub = ["v" * 8, "vgBggggv"] + ["vg" + text + "gv" for text in BLOCK] + ["vggggggv"]
     rows += [(SHIELD_Y + k * PITCH, None, "v" + mirrored(text) + "v") for k, text in enumerate(sub)]
     return rows
@@ -97,6 +110,8 @@ def net_of(code, half, column):
 # ---- Drawing helpers ----------------------------------------------------------------
 layout = top = index = None
 rows = grid()
+MAIN = [row for row in rows if row[1]]
+BRIDGE = len(rows) - 6
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -117,8 +132,8 @@ def centre(column, y):
 
 # guards beside the bridges moved out, and the bridges down, to make room for
 # a grounded Metal5 strip around each bridge
-SHIFT = {(10, 1): (-0.2, 0.0), (10, 3): (0.2, 0.0), (10, 12): (-0.2, 0.0), (10, 14): (0.2, 0.0),
-         (10, 2): (0.0, -0.2), (10, 13): (0.0, -0.2)}
+SHIFT = {(BRIDGE, 1): (-0.2, 0.0), (BRIDGE, 3): (0.2, 0.0), (BRIDGE, 12): (-0.2, 0.0),
+         (BRIDGE, 14): (0.2, 0.0), (BRIDGE, 2): (0.0, -0.2), (BRIDGE, 13): (0.0, -0.2)}
 
 
 def place(r, column):
@@ -200,16 +215,19 @@ def draw(out):
             top.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(db.DVector(column * PITCH + dx, y + dy))))
             nets[r, column] = (code, net_of(code, half, column))
 
-    # dummies and guards tie to their same-net neighbours
+    # dummies and guards tie to their same-net neighbours; across the tap gap
+    # only the ring does, as the tp and tn taps lie in it
     for (r, column), (code, net) in nets.items():
         if code not in "vg":
             continue
-        for other in ((r, column + 1), (r + 1, column)):
+        gap = r + 1 < len(rows) and rows[r + 1][0] - rows[r][0] > PITCH
+        above = [] if gap and 0 <= column < COLUMNS else [(r + 1, column)]
+        for other in [(r, column + 1)] + above:
             if other in nets and nets[other][0] in "vg" and nets[other][1] == net:
                 tie(place(r, column), place(*other))
 
     # ---- Main array -----------------------------------------------------------------------
-    for y, half, codes in rows[1:9]:
+    for y, half, codes in MAIN:
         # TopMetal2 straps keep the top plate's own wiring off the bottom plates'
         # edges, the same for every unit, and run out to the spine over the ring
         centres = [centre(column, y) for column in range(COLUMNS)]
@@ -227,10 +245,9 @@ def draw(out):
     # ---- Sub-array blocks ---------------------------------------------------------------------
     y_low = -PITCH - M5_EDGE - 1.0
     y_high = rows[-1][0] + UNIT + M5_EDGE
-    bridge_y = rows[10][0]
     for half, block, guard, bridge, spine, exit_column, link_column in (
             ("p", range(2, 6), 1, 2, 0, 3, 4), ("n", range(10, 14), 14, 13, 15, 12, 11)):
-        for y, _, codes in rows[11:15]:
+        for y, _, codes in rows[BRIDGE + 1:BRIDGE + 5]:
             strap([centre(column, y) for column in block])
             for slot, net in enumerate(SUB_LINES):
                 columns = [column for column in block if BRANCH.get(codes[column + 1]) == net]
@@ -240,7 +257,7 @@ def draw(out):
                     via4(centre(column, y)[0], line_y(y, slot + 1))
 
         # grounded Metal5 strip around the bridge, between its tp plate and the b2 plates
-        x, y = place(10, bridge)
+        x, y = place(BRIDGE, bridge)
         x_strip, y_strip = HALF + M5_EDGE + 0.4, HALF + M5_EDGE + 0.4
         for side in (-1, 1):
             rect("m5", x + side * x_strip - 0.16, SHIELD_Y + 2.2, x + side * x_strip + 0.16, y + y_strip + 0.16)
@@ -251,12 +268,12 @@ def draw(out):
         # Metal3 plane on b2 under the block, so yp's fringe through the Metal5 gaps
         # ends on a driven plate and not on the substrate; it keeps clear of the bridge
         x0, x1 = sorted(centre(column, 0)[0] for column in (guard, (7 if half == "p" else 23) - guard))
-        rect("m3", x0 - 2.2, rows[12][0] - M5_EDGE, x1 + 2.2, rows[15][0] + UNIT + M5_EDGE)
+        rect("m3", x0 - 2.2, rows[BRIDGE + 2][0] - M5_EDGE, x1 + 2.2, rows[-1][0] + UNIT + M5_EDGE)
         if half == "p":
-            rect("m3", x + 3.0, rows[11][0] - M5_EDGE, x1 + 2.2, rows[12][0])
+            rect("m3", x + 3.0, rows[BRIDGE + 1][0] - M5_EDGE, x1 + 2.2, rows[BRIDGE + 2][0])
         else:
-            rect("m3", x0 - 2.2, rows[11][0] - M5_EDGE, x - 3.0, rows[12][0])
-        square("v3", centre(guard, 0)[0] + 0.6, line_y(rows[12][0], 4), 0.19)
+            rect("m3", x0 - 2.2, rows[BRIDGE + 1][0] - M5_EDGE, x - 3.0, rows[BRIDGE + 2][0])
+        square("v3", centre(guard, 0)[0] + 0.6, line_y(rows[BRIDGE + 2][0], 4), 0.19)
 
         # top plates: bridge to the block row above it, block rows joined in their middle
         rect("tm1", x - STRAP / 2, y, x + STRAP / 2, y + PITCH + 0.2)
@@ -280,7 +297,7 @@ def draw(out):
         label("tm2", "t" + half, x_spine, y_low + 0.5)
 
         # yp or yn: straight up over guards to the top edge
-        x_exit, y_exit = centre(exit_column, rows[14][0])
+        x_exit, y_exit = centre(exit_column, rows[BRIDGE + 4][0])
         square("tv2", x_exit, y_exit, 0.9)
         rect("tm2", x_exit - SPINE / 2, y_exit - SPINE / 2, x_exit + SPINE / 2, y_high)
         label("tm2", "y" + half, x_exit, y_high - 0.5)
@@ -289,11 +306,11 @@ def draw(out):
     for half, prefix in (("p", "bp"), ("n", "bn")):
         for slot, net in enumerate(MAIN_LINES):
             x = bus_x(half, slot)
-            rect("m3", x - BUS / 2, y_low, x + BUS / 2, line_y(rows[8][0], slot) + 0.2)
+            rect("m3", x - BUS / 2, y_low, x + BUS / 2, line_y(MAIN[-1][0], slot) + 0.2)
             label("m3", prefix + net[1:], x, y_low + 0.3)
         for slot, net in enumerate(SUB_LINES):
             x = bus_x(half, slot)
-            rect("m3", x - BUS / 2, line_y(rows[11][0], slot + 1) - 0.2, x + BUS / 2, y_high)
+            rect("m3", x - BUS / 2, line_y(rows[BRIDGE + 1][0], slot + 1) - 0.2, x + BUS / 2, y_high)
             label("m3", prefix + net[1:], x, y_high - 0.3)
 
     # ---- Substrate ties ----------------------------------------------------------------------
@@ -320,8 +337,8 @@ def draw(out):
         ptap(x_lo - 0.3, y - 0.3, x_hi + 0.3, y + 0.3)
     for x in (x_lo, x_hi):
         ptap(x - 0.3, y_lo + 0.3, x + 0.3, y_hi - 0.3)
-    for r in (2, 5, 8, 12, 15):
-        y = rows[r][0] - 0.9
+    for y in [MAIN[row][0] for row in SPACED] + [rows[BRIDGE + 2][0], rows[-1][0]]:
+        y -= 0.9
         ptap(x_lo + 0.3, y - 0.15, x_hi - 0.3, y + 0.15)
 
     # ties to the ring at the middle of the bottom and top rows

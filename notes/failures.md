@@ -181,3 +181,29 @@ analysed with its own runs. The likely one is the same as in entry 11: at
 highest, the pair leaves saturation earliest and the latch offset reaches the
 input almost undivided. No fix is built, and both crossing rows stand in
 signoff/pending.
+
+## 15. Top plates of the two halves unequal in the drawn array
+
+The model of errors and noise, with its parameters from block runs on the
+extracted array at tt, gave two missing codes, a DNL of 1.9 LSB and an INL of
+2.0 LSB in the nominal part, and a no-missing-codes yield of 0 % over 200
+instances. Every step of the N half was 0.77 % larger than its P twin,
+because tp carried 23.4 fF of extracted parasitic to vss against 14.1 fF on
+tn (67.7 fF against 59.3 fF of parasitic in all). Since only the lower side
+raises its branches, the converter compares a_p (vinp - DAC_P) against
+a_n (vinn - DAC_N), and a gain difference between the halves turns the 0.5 V
+input common mode into about 3.4 mV of offset at the MSB, which moves the
+MSB transition by 2 LSB. The same error is why the transistor conversions
+read 512 and 768 as 511 and 767 at every corner. With the halves made
+equal in the model's parameters, the yield was 100 % and the INL 0.83 LSB.
+
+The cause was the row order of the main array, P N N P P N N P. The P rows
+held both edges of the array, so the outer sides of their straps and plates
+coupled to the vss dummy row and the tap gap, while the N rows met each
+other in pairs, which is tn to itself. No row order avoids it, because each
+unit's partner must sit in row 7 - r of the same half. A row of vss dummies
+now follows main rows 1, 3, 5 and 7, so every main row has one row of the
+other half and one dummy row beside it. tp and tn now match within 0.3 fF
+(82.1 and 82.4 fF of parasitic), and the model gives no missing code at tt.
+The array is 23 % larger (11363 against 9247 um2) and its attenuation k falls
+from 0.887 to 0.875.
