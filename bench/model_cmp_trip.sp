@@ -7,7 +7,9 @@ model_cmp_trip : comparator trip points for the model at 0.45 V and 1.0 V common
 * in v(tp) - v(tn), and cmp is high below it. The 1.0 V search starts from
 * +-12.8 mV and the 0.45 V search from 3.2 mV either side of the 1.0 V trip,
 * which cuts the runs of one instance from 24 to 17 at the same 25 uV. A
-* search that ends on an edge of its bracket is repeated over +-51.2 mV.
+* search that ends on an edge of its bracket is repeated over +-51.2 mV, and
+* then over +-204.8 mV, because the offset reaches 50 mV at ff, 85 C and
+* 1.32 V. A search still on an edge counts as failed.
 * Each run steps by at most 2 ns, not 0.1 ns, which gave the same trips to
 * 25 uV at tt (nominal and seed 3) in a quarter of the time. A run that stops
 * on a too small time step is repeated at 0.1 ns, and the repeats and any
@@ -76,7 +78,7 @@ foreach tag 100 045
     let steps = 8
   end
 
-* ---- Bisection to 25 uV, widened once if it ends on an edge -----------------
+* ---- Bisection to 25 uV, widened if it ends on an edge ----------------------
   let edge = 1
   while edge
     let low = centre - span
@@ -110,13 +112,21 @@ foreach tag 100 045
       let runs = runs + 1
     end
     let edge = (low eq centre - span) or (high eq centre + span)
-    if edge and (span lt 0.05)
+    if edge and (span lt 0.2)
       let centre = 0
-      let span = 0.0512
-      let steps = 12
+      if span lt 0.05
+        let span = 0.0512
+        let steps = 12
+      else
+        let span = 0.2048
+        let steps = 14
+      end
     else
       let edge = 0
     end
+  end
+  if (low eq centre - span) or (high eq centre + span)
+    let failed = failed + 1
   end
   let trip = (low + high)/2
   let trip_$tag = trip

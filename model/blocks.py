@@ -139,7 +139,8 @@ def check_log(path):
         raise BadRun(f"{path}: {match.group(0).strip()}")
     counts = {name: int(value) for name, value in LOG_COUNT.findall(text)}
     if counts.get("failed"):
-        raise BadRun(f"{path}: {counts['failed']} transients failed even with 0.1 ns steps")
+        raise BadRun(f"{path}: {counts['failed']} transients failed even with 0.1 ns steps, "
+                     "or a search ended on the edge of its widest bracket")
     aborted = len(LOG_ABORT.findall(text))
     if aborted != counts.get("retried", 0):
         raise BadRun(f"{path}: {aborted} analyses aborted, {counts.get('retried', 0)} repeated")
