@@ -17,7 +17,8 @@ netlists, sign-off run and waveforms. R17 to R29 come from a review of the
 later changes (thick-oxide top switches, the sampling-gate ramp, the drawn
 array's floorplan, the route loads and the comparator's self-timed reset) by
 a reviewer given only the specification, the plan and a description of the
-changes, with no simulation of its own. Each
+changes, with no simulation of its own. R30 and later come from the runs of
+the model of errors and noise. Each
 finding below was shown with a failing case. Each is closed by a change to
 the plan or the circuit and covered by a bench, a row or a later run, or it
 is marked open. A cover that belongs to later work is listed in
@@ -58,8 +59,9 @@ signoff/pending until it exists.
      - On-resistance kept within a 2 kohm spread over 0 to 1.0 V at ss, 1.08
        V, -40 C, and the model adds the tracking error from the measured curve.
      - sw_ron prints the spread beside the locked mid-rail figure (row
-       switch_ron). The spread has no locked row and the model that uses it
-       is not built yet (pending).
+       switch_ron). The model's bench measures the same curve at each corner
+       and tracks the near-Nyquist sine through it and the 10 kohm source
+       (row sndr, every corner).
    * - R4
      - At 1.08 V, ff, 85 C the top-plate reset PMOS is 80 mV past off and its
        leakage moves a code by up to 0.4 LSB over the 3.1 us hold.
@@ -78,15 +80,17 @@ signoff/pending until it exists.
        spare clocks.
      - Row cmp_offset_cm (cmp_offset at 0.45 V and 1.0 V common mode, the
        same 40 seeds at both, tt, ss_cold and ss_hot), missed and pending,
-       see R12; the model's common-mode dependent offset is not built yet
-       (pending).
+       see R12. The model draws each part's offset at the common mode of
+       each decision from 16 seeds of trip pairs (row no_missing_codes at
+       ss_cold and ss_hot, and its test with an offset that differs between
+       the two common modes).
    * - R6
      - An untrimmed offset moves every threshold by Vos / k, so a full-scale
        sine clips on one side (51.6 dB at 10 mV).
      - high
      - SNDR is taken at -0.5 dBFS, as the median over 200 mismatch instances.
-     - Model SNDR row and a model test with a known offset (model not built
-       yet, pending).
+     - Row sndr at every corner (model, median of 200 instances) and the
+       model's tests with a known offset.
    * - R7
      - The bridge error was under-budgeted and the yp parasitic left out.
        16 fF on yp gives 55.7 dB and 0.79 LSB INL.
@@ -104,7 +108,10 @@ signoff/pending until it exists.
      - medium
      - The .noise estimate is taken at vref less 1 LSB, 1.08 V, ss, 85 C, and
        the comparator is sized there for 0.30 mV.
-     - Noise bench feeding the model (not built yet, pending).
+     - The model's bench takes a .noise estimate of the first stage at vref
+       less 1 LSB common mode at each corner (bench/model_cmp_noise.sp, an
+       estimate, because ngspice has no periodic noise analysis) and draws
+       it at every decision (row sndr).
    * - R9
      - The settling bound of 40 ns is broken at its own corner with cap wcs
        (41 ns), and the top-switch resistance was not counted.
@@ -126,8 +133,9 @@ signoff/pending until it exists.
        -0.07, -0.46, -0.84 and -1.21 LSB at 1 to 4 fF) and holds the
        main-LSB step in row bridge_step at every corner. The extracted
        couplings are held by rows tp_yp, tp_b2, tp_b1 and tp_b0 of
-       signoff/cdac.toml (cdac_cap, extracted); the model is later work
-       (pending).
+       signoff/cdac.toml (cdac_cap, extracted). The model's bench steps every
+       branch of the extracted array, so both couplings are in its weights
+       (rows sndr and no_missing_codes).
    * - R11
      - After a full-scale input step between two samples, as a near-Nyquist
        sine gives, tp rose to 1.48 V at r1 at ss, 1.08 V, -40 C, 0.4 V above
@@ -160,7 +168,9 @@ signoff/pending until it exists.
        recorded attempts (failures note, entry 11). The fallback is a
        redundant decision with digital correction, to be reviewed first.
      - Row cmp_offset_cm at tt, ss_cold and ss_hot (pending with its best
-       figure) and the model's no-missing-codes row (pending).
+       figure) and the model's no_missing_codes row, which carries the change
+       and is met (100 % at ss_cold, 99.5 % at ss_hot), so the fallback is not
+       built.
    * - R13
      - The comparator benches took their low common mode at 0.55 V while tp
        and tn reach 0.47 V at the MSB decision.
@@ -178,8 +188,14 @@ signoff/pending until it exists.
        specification stands. The model must reproduce the error.
      - Rows codes_typ and codes_corners on the extracted array. With the
        comparator's self-timed reset 24 and 1000 read exact and 512 and 768
-       read 511 and 767 at every corner (signoff run of signoff/sar10.toml);
-       the model's agree row (pending).
+       read 511 and 767 at every corner (signoff run of signoff/sar10.toml).
+       The model traced those two codes to unequal top plates of the two
+       halves, not to the sub-array (failures note, entry 15), and with the
+       halves balanced all eight codes read exactly. The model's end-point
+       gain error is -0.87 LSB at tt, and on the balanced array it reads 16 and
+       12 of the 128 bin centres beyond +0.75 V and -0.75 V 1 LSB outward,
+       not every one (177 of all 1024 bin centres 1 LSB off).
+       Row model_agrees at every corner; tests/test_model_transistors.py.
    * - R15
      - About 8 nA flowed into each comparator input while it evaluated at
        ff, 85 C, 1.08 V. Codes 24 and 1000 read 25 and 999 and 527 read 528
@@ -215,8 +231,10 @@ signoff/pending until it exists.
      - Open. The converter benches carry the yp route estimate and the
        switch, but the step with every yp load and over mismatch is not
        reported yet.
-     - Row bridge_step (extracted array); the model's bit steps of the core
-       and its no-missing-codes row (pending).
+     - Row bridge_step (extracted array); the model's bit steps of the
+       extracted array with the comparator and top switch on tp and tn, and
+       its no-missing-codes row. The unit mismatch is the kit's cap_cmim
+       matching applied to each unit, not a mismatch simulation.
    * - R18
      - About 11 fF from yp to the b2 guard units adds to the b2 weight rather
        than to the yp load, so the sub steps move by up to 0.2 LSB.
@@ -224,7 +242,8 @@ signoff/pending until it exists.
      - None in the circuit. The model takes each branch's weight from bit
        steps of the extracted array.
      - cdac_step weights w_b0, w_b1, w_b2 of 0.920, 1.826 and 3.824 (extracted);
-       the model (pending).
+       the model's bit steps of the extracted array (rows sndr and
+       no_missing_codes).
    * - R19
      - The b2 guards lie between each sub block and the main units, so tp to
        b2 could exceed 0.1 fF and tp to yp was not quoted.
@@ -244,7 +263,8 @@ signoff/pending until it exists.
        scales them against the main LSB.
      - low
      - None. Both halves see nearly the same shift.
-     - The model's mismatch runs (pending).
+     - Not covered. The model applies the kit's cap_cmim matching to each
+       unit at random and has no gradient.
    * - R22
      - The array schematic has lost its in-array wire loads, so any run of
        the schematic array is optimistic.
@@ -260,8 +280,9 @@ signoff/pending until it exists.
      - Open. One LSB at the top plates is 1.73 mV with the extracted array
        (k = 0.89) and 1.81 mV with the schematic array, so the comparator's
        offset and noise budgets are judged against the smaller step.
-     - hold_droop figure lsb_top_mv at ff_hot; the model takes k from its
-       runs (pending).
+     - hold_droop figure lsb_top_mv at ff_hot; the model takes k from the
+       bit steps of each corner (figure model.array_gain, 0.875 at tt with
+       the dummy rows of failures note, entry 15).
    * - R24
      - At ss, 1.32 V the thick-oxide top switch's bulk sits 0.32 V above its
        source at vref, which raises its threshold and its resistance.
@@ -315,3 +336,19 @@ signoff/pending until it exists.
        crossings only.
      - Rows hold_droop_cm and hold_droop_diff; the hold_droop runs at the
        crossings (notes/crossings.md).
+   * - R30
+     - The model of errors and noise, from block runs on the extracted
+       array at tt, gave two missing codes and 2 LSB of INL in the nominal
+       part and a no-missing-codes yield of 0 %. The P half's steps were
+       0.77 % smaller than the N half's, because tp carried 8.5 fF more
+       parasitic than tn, and with only the lower side rising that gain
+       difference turns the input common mode into about 2 LSB of offset at
+       the MSB.
+     - high
+     - Closed in the layout. A row of vss dummies follows main rows 1, 3, 5
+       and 7, so every main row faces one row of the other half and one
+       dummy row, and tp and tn match within 0.3 fF (failures note, entry
+       15).
+     - Row no_missing_codes at ss_cold and ss_hot and row model_agrees at
+       every corner (model, extracted array); the dc rows read all eight
+       codes exactly at tt and at ff_hot with vdd at 1.08 V.
