@@ -4,7 +4,7 @@
 
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test pytest signoff plots clean logic-bench flow
+.PHONY: all convert test pytest signoff plots datasheet clean logic-bench flow
 all: logic
 
 include logic/logic.mk
@@ -36,9 +36,23 @@ signoff: logic layout
 	@cat signoff/pending
 
 # ---- Plots for the documents (needs matplotlib) ------------------------------
+# The model plots are made at the corner with the lowest printed sndr_db.
+# signoff sim exits 1 when a model row is missed, which does not stop the
+# plots; plot_model.py fails on any corner that printed no sndr_db.
+SIM_FLAGS ?=
+MODEL_RUN  = build/signoff/sar10.sim.model
+
 plots: logic layout-plot
-	signoff sim signoff/sar10.toml dc --corner tt --at vdiff=0.0302734375
+	signoff sim $(SIM_FLAGS) signoff/sar10.toml dc --corner tt --at vdiff=0.0302734375
 	python3 doc/plot_dc.py build/signoff/sar10.sim.dc/spec/dc/tt_vdiff_0.0302734375 doc/dc_tt.png
+	mkdir -p build/plots
+	signoff sim $(SIM_FLAGS) signoff/sar10.toml model > build/plots/model.log || true
+	cat build/plots/model.log
+	python3 doc/plot_model.py $(MODEL_RUN) --worst build/plots/model.log
+
+# ---- Datasheet: generated blocks from the sign-off reports ---------------------
+datasheet:
+	python3 doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -41,7 +41,9 @@ def main(folder, output):
     codes.set_xlabel("time (us)")
     codes.grid(alpha=0.3)
 
-    figure.suptitle("sar10 dc bench at tt, vdiff = 30.3 mV (code 527), schematic", fontsize=10)
+    cells = (Path(folder) / "cells.spice").read_text()
+    view = "extracted array" if "extracted by Magic" in cells else "schematic array"
+    figure.suptitle(f"sar10 dc bench at tt, vdiff = 30.3 mV (code 527), {view}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -1,0 +1,2 @@
+* cells of the run
+* cdac, extracted by Magic
