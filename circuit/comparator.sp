@@ -51,11 +51,15 @@ XM4   fn     en1    vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0
 * Areas set the latch offset that reaches the input through the first
 * stage's gain of about 6. The PMOS to NMOS strength ratio sets the level of
 * fp at which the latch releases.
+* XM8 and XM9 are long and weak so they stay off while the release devices
+* hold outp and outn near 0.26 V at ff, 85 C, 1.32 V. At 1/0.5 um they
+* conducted there, the latch regenerated on its own mismatch before fp and fn
+* had parted, and the offset grew to 36 mV sigma.
 XM5   tail2  en1b   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  $ switch only
 XM6   outp   outn   tail2  vdd  sg13_lv_pmos w=2u    l=1.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XM7   outn   outp   tail2  vdd  sg13_lv_pmos w=2u    l=1.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XM8   outp   outn   vss    vss  sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ acts late, little offset
-XM9   outn   outp   vss    vss  sg13_lv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XM8   outp   outn   vss    vss  sg13_lv_nmos w=0.5u  l=2u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ off until the latch commits
+XM9   outn   outp   vss    vss  sg13_lv_nmos w=0.5u  l=2u    ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XM10  outp   fp     vss    vss  sg13_lv_nmos w=1.5u  l=4.5u  ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u  $ weak, sets the release level
 XM11  outn   fn     vss    vss  sg13_lv_nmos w=1.5u  l=4.5u  ng=1 as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
 

@@ -352,3 +352,28 @@ signoff/pending until it exists.
      - Row no_missing_codes at ss_cold and ss_hot and row model_agrees at
        every corner (model, extracted array); the dc rows read all eight
        codes exactly at tt and at ff_hot with vdd at 1.08 V.
+   * - R31
+     - The model's block runs at ff, 85 C, 1.32 V found a comparator offset
+       of 35.8 mV sigma (cmp_offset, 8 samples), which the offset rows, set at
+       typical and slow, never ran. The model gave a no-missing-codes yield
+       of 33 % and a worst part of 31 dB there.
+     - high
+     - Closed in the circuit. The latch's NMOS cross pair, which conducted
+       at the release level and let the latch decide on its own mismatch, is
+       0.5/2 um and stays off until the latch commits (failures note, entry
+       16). cmp_offset at ff_hot reads 2.29 mV sigma of 8 samples.
+     - Row sndr at ff_hot (model, 16 seeds of trip pairs at each corner).
+       No locked row judges the offset or the yield at ff_hot.
+   * - R32
+     - The model's no-missing-codes yield at ss_hot is 99.0 % against 99 %,
+       on the limit (sign-off run of 2026-12-25). Two of the 200 instances
+       lose code 511: the comparator's offset change between the MSB's
+       common mode and the later bits' (cmp_offset_cm, 0.53 mV sigma there)
+       adds to the capacitor mismatch at the MSB transition. With either
+       alone the yield is 100 %.
+     - medium
+     - None yet. The row is met, so the fallback of R5 and R12, a redundant
+       decision with its digital correction, is not built; it stays the
+       known fix should a later change take the yield below 99 %.
+     - Row no_missing_codes at ss_cold and ss_hot (model, extracted array);
+       cmp_offset_cm stands in signoff/pending with its figures.

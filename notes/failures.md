@@ -207,3 +207,27 @@ other half and one dummy row beside it. tp and tn now match within 0.3 fF
 (82.1 and 82.4 fF of parasitic), and the model gives no missing code at tt.
 The array is 23 % larger (11363 against 9247 um2) and its attenuation k falls
 from 0.887 to 0.875.
+
+## 16. Comparator offset of 36 mV sigma at fast, hot and the high supply
+
+The model's block runs at ff, 85 C, 1.32 V stopped on a comparator trip of
+-51 mV, and cmp_offset there read 35.8 mV sigma of 8 samples and 2.05 mV
+for the change with common mode, with a nominal offset of 0.14 mV. The
+model, with its trip search widened, gave a no-missing-codes yield of 33 %
+and a worst part of 31 dB at that corner. The release devices held outp and
+outn near 0.26 V there, and the 1/0.5 um NMOS cross pair XM8/XM9 already
+conducted at that level, so the latch regenerated on its own mismatch from
+the first nanosecond, before fp and fn had parted. Trip shifts for a 2 mV
+gate shift of one device gave 7.5 mV per mV for the latch PMOS, 4.1 for XM8
+and 1.85 for XM10, against 0.29, 0.03 and 0.14 at tt, so the first stage's
+gain at the decision fell from about 7 to 0.54. XM8/XM9 are now 0.5/2 um and
+stay off until the latch commits. cmp_offset at ff_hot then read 2.29 mV and
+0.46 mV (8 samples), and at tt 2.12 mV and 0.336 mV against 0.331 mV before
+(40 samples). cmp_resolve at ss_cold read 33.8 ns over 40 samples, power at
+tt 2.53 uW, and the dc run at ff, 85 C, 1.08 V read all eight codes exact. A
+stronger release pair (3/4.5 um) or a longer latch PMOS (2/2.8 um) also
+removed the offset in single-device runs, but took the nominal decision at
+ss_cold to 69 ns and 41 ns. The sign-off run of 2026-12-25 with the new
+pair read all eight dc codes exact at every corner, cmp_offset_cm 0.53 mV at
+ss_hot against 0.50 mV before, and a no-missing-codes yield of 99.0 % at
+ss_hot against 99.5 % before, on the row's limit.
