@@ -16,20 +16,8 @@ module tb_sar_reset;
   logic [8:0] dp, dn;
   logic [9:0] code;
 
-  sar_logic dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .smp    (smp),
-    .hold   (hold),
-    .topr_n (topr_n),
-    .en     (en),
-    .clkc   (clkc),
-    .dp     (dp),
-    .dn     (dn),
-    .code   (code),
-    .valid  (valid)
-  );
+  // every port of the logic connects to the signal of its own name
+  sar_logic dut (.*);
 
   // cmp is unknown from the start and again from each reset until the
   // comparator's next decision

@@ -1,15 +1,12 @@
 # ----------------------------------------------------------------------------
 # flow.py : slack, routing and power figures of the logic's OpenROAD flow
 # ----------------------------------------------------------------------------
-import os
 import re
 import sys
 from pathlib import Path
 
-from meas.runfile import BadRun, text_of
+from meas.runfile import BadRun, report, text_of
 
-ROOT = Path(__file__).resolve().parents[1]
-DEFAULT_FOLDER = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
 POWER_CORNER = "typ"
 PLACE = Path("ihp-sg13g2") / "sar_logic" / "base"
@@ -99,15 +96,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or DEFAULT_FOLDER)
-    try:
-        result = figures(folder)
-    except BadRun as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return report("flow", figures)
 
 
 if __name__ == "__main__":
