@@ -68,9 +68,10 @@ signoff/pending until it exists.
      - medium
      - Narrow top switches at least 0.5 um long; the comparator's gate
        leakage is counted.
-     - Rows hold_droop_cm and hold_droop_diff at ff_hot with vdd at 1.08 V
-       (hold_droop bench, extracted array, comparator firing). Both are missed
-       and pending, see R15.
+     - Rows hold_droop_cm and hold_droop_diff at every corner with vdd at
+       1.08 V (hold_droop bench, extracted array, comparator firing). The
+       differential row is met and the common-mode row is missed and
+       pending, see R15 and R29.
    * - R5
      - The MSB is decided at 0.55 V common mode and the LSBs near 1.0 V. An
        offset change above 1.76 mV between them removes code 511 or 512.
@@ -209,7 +210,11 @@ signoff/pending until it exists.
        767 and the other six codes exact. The droop is 0.13 LSB common mode
        and 0.057 LSB differential at full scale and 0.31 LSB common mode near
        zero input, against 0.1 and 0.05 LSB (hold_droop, extracted array).
-     - Rows hold_droop_cm and hold_droop_diff (pending with their figures);
+       With the latch's cross pair of R31 the sign-off run of 2026-12-25
+       reads every dc code exact at the four corners and a droop of 0.14 LSB
+       common mode and 0.043 LSB differential at full scale and 0.30 LSB
+       common mode near zero input; the differential row is met.
+     - Rows hold_droop_cm (pending with its figures) and hold_droop_diff;
        the dc rows at ff_hot.
    * - R16
      - The cdac schematic carried estimated loads of routes that lie outside
@@ -228,9 +233,15 @@ signoff/pending until it exists.
        the extraction, and mismatch of the bridge and main units spreads the
        step by about 0.03 LSB sigma.
      - high
-     - Open. The converter benches carry the yp route estimate and the
-       switch, but the step with every yp load and over mismatch is not
-       reported yet.
+     - Closed by the model. Its bit steps come from the extracted array
+       with the route estimates, the top switches and the comparator on tp
+       and tn (model_cdac_step), and its 200 instances apply the kit's unit
+       matching to every unit. In the sign-off run of 2026-12-25 no instance
+       misses a code at ss_cold, and at ss_hot the two that do miss code 511,
+       the MSB transition (R32), not a step of the sub-array. A probe of the
+       model on that run's parameters, with the comparator offsets left
+       nominal, gave a worst DNL of -0.56 LSB over the 200 instances away
+       from code 511, at ff_hot; the probe is not a committed run.
      - Row bridge_step (extracted array); the model's bit steps of the
        extracted array with the comparator and top switch on tp and tn, and
        its no-missing-codes row. The unit mismatch is the kit's cap_cmim
@@ -332,10 +343,14 @@ signoff/pending until it exists.
        discharged before done, so slow and hot corners can droop more than
        ff_hot.
      - medium
-     - Open. The droop is measured at ff_hot with vdd at 1.08 V and at the
-       crossings only.
-     - Rows hold_droop_cm and hold_droop_diff; the hold_droop runs at the
-       crossings (notes/crossings.md).
+     - Closed in the benches. Both droop rows run at every corner with vdd
+       at 1.08 V. Runs of 2026-12-25 (signoff sim hold_droop, extracted
+       array) confirm the finding for the common-mode droop near zero input,
+       0.49 LSB at tt, 0.48 LSB at ss_cold and ss_hot against 0.30 LSB at
+       ff_hot, and not for the differential droop, 0.007 LSB at ss_hot
+       against 0.043 LSB at ff_hot. The common-mode row stays missed.
+     - Rows hold_droop_cm and hold_droop_diff at every corner; the hold_droop
+       runs at the crossings (notes/crossings.md).
    * - R30
      - The model of errors and noise, from block runs on the extracted
        array at tt, gave two missing codes and 2 LSB of INL in the nominal

@@ -22,7 +22,7 @@ Each check of the run ended as follows.
 | liberty | n/a | 0 |
 | arcs | n/a | 0 |
 | reference | n/a | 0 |
-| spec | fail | 778.2 |
+| spec | fail | 547.3 |
 | rebuilt | n/a | 0 |
 | goals | n/a | 0 |
 | faults | n/a | 0 |
@@ -48,14 +48,14 @@ The rows at ss_cold_high (ss, 1.32 V, -40 C, res, cap and hbt wcs) are listed be
 
 | Row | Bench | Figure | Value | Unit | Limit | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bridge_step | cdac_step | dnl_main_lsb | 0.4275 | LSB | 0.1 to 0.45 | - | met |
-| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.1822 | mV | at most 0.3 | sigma of 8 samples | met |
-| cmp_offset_sigma | cmp_offset | vos_mv | 1.12 | mV | at most 5 | sigma of 8 samples | met |
-| cmp_resolve | cmp_speed | t_resolve_ns | 33.01 | ns | at most 40 | sample 4 | met |
+| bridge_step | cdac_step | dnl_main_lsb | 0.4244 | LSB | 0.1 to 0.45 | - | met |
+| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.175 | mV | at most 0.3 | sigma of 8 samples | met |
+| cmp_offset_sigma | cmp_offset | vos_mv | 1.112 | mV | at most 5 | sigma of 8 samples | met |
+| cmp_resolve | cmp_speed | t_resolve_ns | 33.28 | ns | at most 40 | sample 4 | met |
 | codes_corners | dc | err_lsb | 1 | LSB | at most 2 | vdiff=-0.9521484375 | met |
 | driver_tau | drv_tau | tau_b8_ns | 10.14 | ns | at most 15 | - | met |
-| hold_droop_cm | hold_droop | droop_cm_lsb | 0.4982 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
-| hold_droop_diff | hold_droop | droop_diff_lsb | 0.003458 | LSB | at most 0.05 | vdiff=0.0009765625 | met |
+| hold_droop_cm | hold_droop | droop_cm_lsb | 0.4864 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
+| hold_droop_diff | hold_droop | droop_diff_lsb | 0.004413 | LSB | at most 0.05 | vdiff=-0.95 | met |
 | input_step_high | input_step | over_vdd_v | 0 | V | at most 0.2 | - | met |
 | input_step_low | input_step | under_vss_v | 0 | V | at most 0.2 | - | met |
 | switch_ron | sw_ron | ron_kohm | 0.08 | kohm | at most 20 | - | met |
@@ -66,14 +66,14 @@ The rows at ff_hot_low (ff, 1.08 V, 85 C, res, cap and hbt bcs) are listed below
 
 | Row | Bench | Figure | Value | Unit | Limit | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bridge_step | cdac_step | dnl_main_lsb | 0.4307 | LSB | 0.1 to 0.45 | - | met |
-| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.7684 | mV | at most 0.3 | sigma of 8 samples | missed |
-| cmp_offset_sigma | cmp_offset | vos_mv | 5.16 | mV | at most 5 | sigma of 8 samples | missed |
-| cmp_resolve | cmp_speed | t_resolve_ns | 25.01 | ns | at most 40 | sample 4 | met |
+| bridge_step | cdac_step | dnl_main_lsb | 0.4267 | LSB | 0.1 to 0.45 | - | met |
+| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.7651 | mV | at most 0.3 | sigma of 8 samples | missed |
+| cmp_offset_sigma | cmp_offset | vos_mv | 2.152 | mV | at most 5 | sigma of 8 samples | met |
+| cmp_resolve | cmp_speed | t_resolve_ns | 29.79 | ns | at most 40 | sample 4 | met |
 | codes_corners | dc | err_lsb | 0 | LSB | at most 2 | vdiff=-0.9521484375 | met |
 | driver_tau | drv_tau | tau_b8_ns | 4.297 | ns | at most 15 | - | met |
-| hold_droop_cm | hold_droop | droop_cm_lsb | 0.3084 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
-| hold_droop_diff | hold_droop | droop_diff_lsb | 0.05678 | LSB | at most 0.05 | vdiff=-0.95 | missed |
+| hold_droop_cm | hold_droop | droop_cm_lsb | 0.3003 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
+| hold_droop_diff | hold_droop | droop_diff_lsb | 0.04346 | LSB | at most 0.05 | vdiff=0.95 | met |
 | input_step_high | input_step | over_vdd_v | 0 | V | at most 0.2 | - | met |
 | input_step_low | input_step | under_vss_v | 0 | V | at most 0.2 | - | met |
 | switch_ron | sw_ron | ron_kohm | 0.04219 | kohm | at most 20 | - | met |
@@ -84,15 +84,15 @@ The rows at ff_wcs_hot (ff, 1.08 V, 85 C, res, cap and hbt wcs) are listed below
 
 | Row | Bench | Figure | Value | Unit | Limit | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bridge_step | cdac_step | dnl_main_lsb | 0.4275 | LSB | 0.1 to 0.45 | - | met |
-| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.7684 | mV | at most 0.3 | sigma of 8 samples | missed |
-| cmp_offset_sigma | cmp_offset | vos_mv | 5.16 | mV | at most 5 | sigma of 8 samples | missed |
-| cmp_resolve | cmp_speed | t_resolve_ns | 25.01 | ns | at most 40 | sample 4 | met |
+| bridge_step | cdac_step | dnl_main_lsb | 0.4244 | LSB | 0.1 to 0.45 | - | met |
+| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.7651 | mV | at most 0.3 | sigma of 8 samples | missed |
+| cmp_offset_sigma | cmp_offset | vos_mv | 2.152 | mV | at most 5 | sigma of 8 samples | met |
+| cmp_resolve | cmp_speed | t_resolve_ns | 29.79 | ns | at most 40 | sample 4 | met |
 | codes_corners | dc | err_lsb | 0 | LSB | at most 2 | vdiff=-0.9521484375 | met |
 | driver_tau | drv_tau | tau_b8_ns | 5.138 | ns | at most 15 | - | met |
-| hold_droop_cm | hold_droop | droop_cm_lsb | 0.26 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
-| hold_droop_diff | hold_droop | droop_diff_lsb | 0.05262 | LSB | at most 0.05 | vdiff=-0.95 | missed |
-| input_step_high | input_step | over_vdd_v | 0.00208 | V | at most 0.2 | - | met |
+| hold_droop_cm | hold_droop | droop_cm_lsb | 0.2534 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
+| hold_droop_diff | hold_droop | droop_diff_lsb | 0.04478 | LSB | at most 0.05 | vdiff=0.95 | met |
+| input_step_high | input_step | over_vdd_v | 0.001629 | V | at most 0.2 | - | met |
 | input_step_low | input_step | under_vss_v | 0 | V | at most 0.2 | - | met |
 | switch_ron | sw_ron | ron_kohm | 0.04219 | kohm | at most 20 | - | met |
 
@@ -102,15 +102,15 @@ The rows at ss_bcs_cold (ss, 1.08 V, -40 C, res, cap and hbt bcs) are listed bel
 
 | Row | Bench | Figure | Value | Unit | Limit | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bridge_step | cdac_step | dnl_main_lsb | 0.4308 | LSB | 0.1 to 0.45 | - | met |
-| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.1855 | mV | at most 0.3 | sigma of 8 samples | met |
-| cmp_offset_sigma | cmp_offset | vos_mv | 1.043 | mV | at most 5 | sigma of 8 samples | met |
-| cmp_resolve | cmp_speed | t_resolve_ns | 33.22 | ns | at most 40 | sample 4 | met |
+| bridge_step | cdac_step | dnl_main_lsb | 0.4268 | LSB | 0.1 to 0.45 | - | met |
+| cmp_offset_cm | cmp_offset | vos_cm_mv | 0.1868 | mV | at most 0.3 | sigma of 8 samples | met |
+| cmp_offset_sigma | cmp_offset | vos_mv | 1.037 | mV | at most 5 | sigma of 8 samples | met |
+| cmp_resolve | cmp_speed | t_resolve_ns | 33.32 | ns | at most 40 | sample 4 | met |
 | codes_corners | dc | err_lsb | 0 | LSB | at most 2 | vdiff=-0.9521484375 | met |
 | driver_tau | drv_tau | tau_b8_ns | 7.413 | ns | at most 15 | - | met |
-| hold_droop_cm | hold_droop | droop_cm_lsb | 0.5888 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
-| hold_droop_diff | hold_droop | droop_diff_lsb | 0.007 | LSB | at most 0.05 | vdiff=0.95 | met |
-| input_step_high | input_step | over_vdd_v | 0.01484 | V | at most 0.2 | - | met |
+| hold_droop_cm | hold_droop | droop_cm_lsb | 0.5754 | LSB | at most 0.1 | vdiff=0.0009765625 | missed |
+| hold_droop_diff | hold_droop | droop_diff_lsb | 0.006954 | LSB | at most 0.05 | vdiff=-0.95 | met |
+| input_step_high | input_step | over_vdd_v | 0.01468 | V | at most 0.2 | - | met |
 | input_step_low | input_step | under_vss_v | 0 | V | at most 0.2 | - | met |
 | switch_ron | sw_ron | ron_kohm | 0.9066 | kohm | at most 20 | - | met |
 
@@ -120,13 +120,9 @@ Every item of the run that was not met is listed below in signoff's words.
 
 | Check | Item | Status | Text |
 | --- | --- | --- | --- |
-| spec | cmp_offset_cm.ff_hot_low | fail | 0.7684342 mV (at most 0.3) at ff_hot_low, sigma of 8 samples |
-| spec | cmp_offset_cm.ff_wcs_hot | fail | 0.7684342 mV (at most 0.3) at ff_wcs_hot, sigma of 8 samples |
-| spec | cmp_offset_sigma.ff_hot_low | fail | 5.16018 mV (at most 5) at ff_hot_low, sigma of 8 samples |
-| spec | cmp_offset_sigma.ff_wcs_hot | fail | 5.16018 mV (at most 5) at ff_wcs_hot, sigma of 8 samples |
-| spec | hold_droop_cm.ff_hot_low | fail | 0.308428 LSB (at most 0.1) at ff_hot_low vdiff=0.0009765625; 3 values from 0.13214 to 0.30843, 3 outside |
-| spec | hold_droop_cm.ff_wcs_hot | fail | 0.259979 LSB (at most 0.1) at ff_wcs_hot vdiff=0.0009765625; 3 values from 0.11102 to 0.25998, 3 outside |
-| spec | hold_droop_cm.ss_bcs_cold | fail | 0.588788 LSB (at most 0.1) at ss_bcs_cold vdiff=0.0009765625; 3 values from 0.060849 to 0.58879, 1 outside |
-| spec | hold_droop_cm.ss_cold_high | fail | 0.498239 LSB (at most 0.1) at ss_cold_high vdiff=0.0009765625; 3 values from 0.043959 to 0.49824, 1 outside |
-| spec | hold_droop_diff.ff_hot_low | fail | 0.0567798 LSB (at most 0.05) at ff_hot_low vdiff=-0.95; 3 values from 0.0021964 to 0.05678, 2 outside |
-| spec | hold_droop_diff.ff_wcs_hot | fail | 0.0526241 LSB (at most 0.05) at ff_wcs_hot vdiff=-0.95; 3 values from 0.0014768 to 0.052624, 2 outside |
+| spec | cmp_offset_cm.ff_hot_low | fail | 0.7651374 mV (at most 0.3) at ff_hot_low, sigma of 8 samples |
+| spec | cmp_offset_cm.ff_wcs_hot | fail | 0.7651374 mV (at most 0.3) at ff_wcs_hot, sigma of 8 samples |
+| spec | hold_droop_cm.ff_hot_low | fail | 0.300283 LSB (at most 0.1) at ff_hot_low vdiff=0.0009765625; 3 values from 0.13636 to 0.30028, 3 outside |
+| spec | hold_droop_cm.ff_wcs_hot | fail | 0.253436 LSB (at most 0.1) at ff_wcs_hot vdiff=0.0009765625; 3 values from 0.11374 to 0.25344, 3 outside |
+| spec | hold_droop_cm.ss_bcs_cold | fail | 0.575406 LSB (at most 0.1) at ss_bcs_cold vdiff=0.0009765625; 3 values from 0.061151 to 0.57541, 1 outside |
+| spec | hold_droop_cm.ss_cold_high | fail | 0.486387 LSB (at most 0.1) at ss_cold_high vdiff=0.0009765625; 3 values from 0.043442 to 0.48639, 1 outside |

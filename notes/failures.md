@@ -182,6 +182,12 @@ highest, the pair leaves saturation earliest and the latch offset reaches the
 input almost undivided. No fix is built, and both crossing rows stand in
 signoff/pending.
 
+The cause was found later at ff, 85 C, 1.32 V (entry 16): the latch's NMOS
+cross pair conducted at the release level. With that pair changed, the
+crossings of 2026-12-25 read cmp_offset 2.15 mV sigma of 8 samples at both
+ff, 85 C, 1.08 V crossings, so that row is met there; the change with common
+mode still reads 0.77 mV there and stays pending.
+
 ## 15. Top plates of the two halves unequal in the drawn array
 
 The model of errors and noise, with its parameters from block runs on the
