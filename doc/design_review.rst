@@ -164,14 +164,16 @@ signoff/pending until it exists.
      - Open. The first stage's gain, which divides the latch offset, was 4.5
        at 1.0 V and 8.6 at 0.45 V because the pair left saturation before
        the latch committed at 1.0 V. A slower integration and a larger latch
-       bring the change to 0.33 mV at tt, 0.21 mV at ss_cold and 0.50 mV at
-       ss_hot (cmp_offset, 40 samples at each), after three
+       bring the change to 0.34 mV at tt, 0.21 mV at ss_cold and 0.53 mV at
+       ss_hot (cmp_offset, 40 samples at each, with the latch pair of R31),
+       after three
        recorded attempts (failures note, entry 11). The fallback is a
        redundant decision with digital correction, to be reviewed first.
      - Row cmp_offset_cm at tt, ss_cold and ss_hot (pending with its best
        figure) and the model's no_missing_codes row, which carries the change
-       and is met (100 % at ss_cold, 99.5 % at ss_hot), so the fallback is not
-       built.
+       and is met (100 % at ss_cold, 99.0 % at ss_hot in the sign-off run of
+       2026-12-25). At ff_hot the yield is 96 % (R32, row nmc_every_corner,
+       pending), and the fallback is not built.
    * - R13
      - The comparator benches took their low common mode at 0.55 V while tp
        and tn reach 0.47 V at the MSB decision.
@@ -381,14 +383,19 @@ signoff/pending until it exists.
        No locked row judges the offset or the yield at ff_hot.
    * - R32
      - The model's no-missing-codes yield at ss_hot is 99.0 % against 99 %,
-       on the limit (sign-off run of 2026-12-25). Two of the 200 instances
-       lose code 511: the comparator's offset change between the MSB's
-       common mode and the later bits' (cmp_offset_cm, 0.53 mV sigma there)
-       adds to the capacitor mismatch at the MSB transition. With either
-       alone the yield is 100 %.
-     - medium
-     - None yet. The row is met, so the fallback of R5 and R12, a redundant
-       decision with its digital correction, is not built; it stays the
-       known fix should a later change take the yield below 99 %.
-     - Row no_missing_codes at ss_cold and ss_hot (model, extracted array);
-       cmp_offset_cm stands in signoff/pending with its figures.
+       on the limit, and at ff_hot, 1.32 V, which the specification's yield
+       condition (1.08 V, slow) does not name, it is 96 % (sign-off run and
+       make plots run of 2026-12-25). Two of the 200 instances at ss_hot and
+       eight at ff_hot lose code 511 or 512: the comparator's offset change
+       between the MSB's common mode and the later bits' (cmp_offset_cm, 0.63
+       mV sigma over the model's 16 seeds at both corners) adds to the
+       capacitor mismatch at the MSB transition. At ss_hot either alone gives
+       100 % (a probe of the model on that run's parameters).
+     - high
+     - Open. The known fix is the fallback of R5 and R12, a redundant
+       decision with its digital correction, which is not built; no attempt
+       at it is recorded yet. The locked row no_missing_codes is met, and
+       the own row nmc_every_corner holds the same yield at every corner and
+       stands in signoff/pending with its figures.
+     - Row no_missing_codes at ss_cold and ss_hot and row nmc_every_corner
+       at every corner (model, extracted array).

@@ -35,8 +35,9 @@ def main(folder, output):
     controls.set_ylabel("kit buffer outputs")
     controls.grid(alpha=0.3)
 
-    codes.step(time, code, where="post", linewidth=0.8, color="black")
-    codes.plot(time, table["v(valid)"] * 800, linewidth=0.6, color="tab:red", label="valid")
+    codes.step(time, code, where="post", linewidth=0.8, color="black", label="code")
+    codes.plot(time, table["v(valid)"] * 800, linewidth=0.6, color="tab:red", label="valid (800 at vdd)")
+    codes.legend(loc="upper left", fontsize=8)
     codes.set_ylabel("code")
     codes.set_xlabel("time (us)")
     codes.grid(alpha=0.3)

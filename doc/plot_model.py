@@ -79,7 +79,7 @@ def run_name(folder, values, note=""):
         raise PlotError(f"{folder}/params.json does not say which array view it was run on")
     day = datetime.date.fromtimestamp((Path(folder) / "params.json").stat().st_mtime)
     return (f"model on the {view.group(1)} array at {corner}{note}",
-            f"signoff sim signoff/{config}.toml model --corner {corner}, {day}")
+            f"signoff sim signoff/{config}.toml model, its {corner} run, {day}")
 
 
 # ---- Plots -------------------------------------------------------------------

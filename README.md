@@ -58,51 +58,70 @@ alone. Rows not met or not built are listed in `signoff/pending`, which CI
 prints.
 
 All figures below come from one local `signoff run signoff/sar10.toml` on
-2026-12-25 (4 cores, 30 min for the rows), except the two hold-droop rows,
-which come from `signoff sim signoff/sar10.toml hold_droop` at ff_hot with
-vdd at 1.08 V after the bench's step was limited and rshunt added. The run ended SIGNOFF FAIL
-only because cmp_offset_cm was not yet listed in `signoff/pending`; with it
-listed, the same figures give SIGNOFF OPEN.
+2026-12-25 (8 cores, 29 min with the faults). That run ended SIGNOFF FAIL
+only because hold_droop_diff, which it met, was still listed in
+`signoff/pending`; the row was then removed, and the clean-clone CI run
+named in section 4 repeats these figures with fixed seeds. The model rows
+come from the model of errors and noise (`model/`), whose parameters the
+model bench takes at each corner from its own block runs on the extracted
+array; its comparator noise is an estimate from .noise, because ngspice has
+no periodic noise analysis.
 
 | row              | limit             | result | bench, corners and view |
 |------------------|-------------------|--------|-------------------------|
-| codes_typ        | at most 1 LSB     | 1 LSB: 512 and 768 read 511 and 767, the other six exact | dc, tt, 8 inputs, extracted array |
-| codes_corners    | at most 2 LSB     | 1 LSB: the same two codes at every corner | dc, all four corners, extracted array |
-| top and sub nodes | inside the rails | 0.016 to 1.074 V over the judged conversion | dc, all four corners, extracted array |
-| cmp_resolve      | at most 40 ns     | 33.7 ns, worst of 40 samples (31.4 to 33.7 ns), 1 mV past the trip at 0.45 V and 1.0 V common mode | cmp_speed, ss_cold, schematic |
-| cmp_offset_sigma | at most 5 mV      | 2.17 mV sigma of 40 samples | cmp_offset, tt, schematic |
+| codes_typ        | at most 1 LSB     | 0 LSB: all eight codes exact | dc, tt, 8 inputs, extracted array |
+| codes_corners    | at most 2 LSB     | 0 LSB: all eight codes exact at every corner | dc, all four corners, extracted array |
+| top and sub nodes | inside the rails | 0.017 to 1.074 V over the judged conversion | dc, all four corners, extracted array |
+| cmp_resolve      | at most 40 ns     | 33.8 ns, worst of 40 samples (31.5 to 33.8 ns), 1 mV past the trip at 0.45 V and 1.0 V common mode | cmp_speed, ss_cold, schematic |
+| cmp_offset_sigma | at most 5 mV      | 2.12 mV sigma of 40 samples | cmp_offset, tt, schematic |
 | switch_ron       | at most 20 kohm   | 0.91 kohm at vdd/2 | sw_ron, ss_cold, schematic |
-| power            | at most 5 uW      | 2.47 uW (2.17 uW vdd, 0.30 uW reference) | power, tt, extracted array |
-| bridge_step (own row) | 0.1 to 0.45 LSB | 0.427 to 0.431 LSB | cdac_step, all four corners, extracted array |
-| cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.50 mV at ss_hot, 0.33 mV at tt, 0.21 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
+| power            | at most 5 uW      | 2.53 uW (2.22 uW vdd, 0.31 uW reference) | power, tt, extracted array |
+| model_agrees     | at most 1 LSB     | 1 LSB: 31 of 32 codes equal, and 527 reads 528 in the model at ff_hot | agree, all four corners, 8 inputs, model against a transistor conversion with the extracted array |
+| sndr             | at least 56 dB    | 57.68 dB at ff_hot (57.97 tt, 58.11 ss_cold, 58.04 ss_hot), median of 200 instances | model, all four corners, extracted array |
+| no_missing_codes | at least 99 %     | 99.0 % at ss_hot, on the limit (100 % at ss_cold), of 200 instances | model, ss_cold and ss_hot, extracted array |
+| inl (stretch)    | at most 0.7 LSB   | missed: 0.94 LSB at ff_hot (0.82 to 0.87 LSB elsewhere), nominal instance, endpoint fit | model, all four corners, extracted array |
+| logic_bench      | 0 failures        | 0 failures in 1032 conversions (299049 checks) and the reset test (676 samples) | logic, Icarus, RTL |
+| logic_setup      | at least 0 ns     | 18.626 ns, worst of slow and fast | flow, OpenROAD, routed sg13g2_stdcell |
+| logic_hold       | at least 0 ns     | 0.142 ns, worst of slow and fast (clock-gating hold 0.143 ns) | flow, OpenROAD, routed sg13g2_stdcell |
+| logic_routed     | 0 violations      | 0 | flow, OpenROAD, routed sg13g2_stdcell |
+| bridge_step (own row) | 0.1 to 0.45 LSB | 0.424 to 0.427 LSB | cdac_step, all four corners, extracted array |
+| cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.53 mV at ss_hot, 0.34 mV at tt, 0.21 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
+| nmc_every_corner (own row) | at least 99 % | missed: 96 % at ff_hot (99.0 % ss_hot, 100 % tt and ss_cold), of 200 instances | model, all four corners, extracted array |
 | input_step_high (own row) | at most 0.2 V | 0.024 V above vdd at ss_cold | input_step, all four corners, extracted array |
 | input_step_low (own row) | at most 0.2 V | 0 V | input_step, all four corners, extracted array |
-| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.31 LSB with the input near zero, 0.13 LSB at full scale | hold_droop, ff_hot at 1.08 V, extracted array |
-| hold_droop_diff (own row) | at most 0.05 LSB | missed: 0.057 LSB at full scale (0.048 to 0.075 LSB with other step settings) | hold_droop, ff_hot at 1.08 V, extracted array |
+| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.49 LSB with the input near zero at tt (0.48 LSB at ss_cold and ss_hot, 0.30 LSB at ff_hot), 0.14 LSB at full scale | hold_droop, all four corners at 1.08 V, extracted array |
+| hold_droop_diff (own row) | at most 0.05 LSB | 0.043 LSB at full scale at ff_hot | hold_droop, all four corners at 1.08 V, extracted array |
 | driver_tau (own row) | at most 15 ns | 8.86 ns at ss_cold | drv_tau, all four corners, schematic |
-| model_agrees, sndr, no_missing_codes, inl | | not built | model |
-| logic_bench, logic_setup, logic_hold, logic_routed | | not built | logic bench, OpenROAD flow |
 
-The comparator's self-timed reset raised the analog power from 1.46 uW to
-2.47 uW, because its latch conducts against its release devices for the
-slower integration. Before that change, the dc run at ff_hot with vdd at
-1.08 V read 24, 527 and 1000 as 25, 528 and 999; it now reads 512 and 768
-as 511 and 767 and the other six codes exact (extracted array). The array's
-own configuration, `signoff/cdac.toml`, ends SIGNOFF OPEN on its yp_all row
+The logic draws 10.6 uW at 3.2 MHz from its routed netlist and the
+activity of the self-checking testbench's conversions (OpenROAD's power report at
+typical; 8.6 uW at slow and 13.2 uW at fast), four times the analog
+power, mostly in its flip-flops and clock tree. The row power of the
+specification is the analog power alone. The no-missing-codes yield at
+ss_hot stands on its limit, and at ff_hot, which the specification's yield
+condition does not name, it falls to 96 %: two of the 200 instances at
+ss_hot and eight at ff_hot lose code 511 or 512, from the comparator's
+offset change with common mode (row cmp_offset_cm) together with capacitor
+mismatch (design review R32). The known fix, a redundant decision with
+digital correction in the spare clocks, is not built. The array's own
+configuration, `signoff/cdac.toml`, ends SIGNOFF OPEN on its yp_all row
 (14.1 fF against 3 fF), with zero DRC errors and an LVS match. The block
-benches were run once at four corner crossings outside CI (`make
-crossings`), and `notes/crossings.md` records every figure. The waveforms of one
-dc run at tt in `doc/dc_tt.png` (made by `make plots`) come from an earlier
-run of the schematic array with the comparator before its self-timed reset,
-and have not been remade.
+benches were run at four corner crossings outside CI (`make crossings`),
+and `notes/crossings.md` records every figure. The datasheet,
+`doc/datasheet.md`, gives the electrical characteristics, power, area and
+sign-off status from the sign-off reports (`make plots`, then `make
+datasheet`), with the plots of the model's INL, DNL and spectrum at its
+worst corner, the dc run's waveforms at tt and the array's layout.
 
 ## 4. Set-up and use
 
 The project needs ngspice 45 with d_cosim, Verilator 5, make and a C++
 compiler, Magic and KLayout's Python module (as `$PYTHON_EXE`) for the array's
-layout and extraction, Python 3.11 with numpy and pytest (matplotlib for
-`make plots` only), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Two commands do the
+layout and extraction, Icarus Verilog 13 for the logic's testbenches,
+OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform (Yosys,
+OpenROAD, KLayout) for the logic's flow, Python 3.11 with numpy and pytest
+(matplotlib for `make plots` only), the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. Two commands do the
 whole set-up on a fresh machine:
 
 | command        | what it does |
@@ -136,7 +155,9 @@ The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
 | folder    | contents |
 |-----------|----------|
 | circuit/  | cdac, sw_sample, sw_top, dac_driver, comparator, sar10_core and the top sar10 |
-| logic/    | SAR logic, its co-simulation wrapper and the Verilator build |
+| logic/    | SAR logic, its co-simulation wrapper, the Verilator build and the Icarus testbenches |
+| flow/     | the logic's OpenROAD flow: configuration, constraints, report script |
+| model/    | model of errors and noise, its block runs and the agree bench |
 | bench/    | ngspice testbenches, one for each figure |
 | meas/     | measurement scripts that read a bench's run folder |
 | tests/    | tests of the measurement scripts, test cases and planted faults |
@@ -144,4 +165,4 @@ The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
 | layout/   | the array's layout script, its plot and the own check of two kit rules |
 | crossings/ | the corner crossings' configuration, make target and record script |
 | notes/    | error budget of the array, design failures met and the crossings record |
-| doc/      | design review findings and the array's floorplan plot |
+| doc/      | datasheet, design review findings, plots and their scripts |
