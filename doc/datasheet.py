@@ -162,10 +162,21 @@ def limit_text(row):
     return "none"
 
 
+def no_corners(run, row):
+    """The reason that the row's bench gives for running at no analog
+    corner, or None for a bench that runs at the corners."""
+    bench = row["figure"].split(".")[0]
+    found = [entry for entry in run.config.get("bench", []) if entry.get("name") == bench]
+    return found[0].get("no_corners") if len(found) == 1 else None
+
+
 def conditions(run, row):
     words = [row.get("about") or row["name"]]
-    corners = row.get("corners") or run.corners()
-    words.append("at " + ", ".join(corners))
+    reason = no_corners(run, row)
+    if reason:
+        words.append(f"no analog corner: {reason}")
+    else:
+        words.append("at " + ", ".join(row.get("corners") or run.corners()))
     if row.get("samples"):
         words.append(f"{row.get('statistic', 'worst')} of {row['samples']} mismatch samples")
     for name, value in row.get("at", {}).items():
@@ -239,7 +250,7 @@ def spec_rows(run):
             raise DatasheetError(f"{shown(run.config_path)}: a [[spec]] row has no name or figure")
         worst = worst_value(run, row)
         value = "not measured" if worst is None else \
-            f"{number(worst[0])} {row.get('unit', '')}".strip() + f" at {worst[1]}"
+            f"{number(worst[0])} {row.get('unit', '')}".strip() + ("" if no_corners(run, row) else f" at {worst[1]}")
         rows.append({"name": row["name"], "conditions": conditions(run, row), "limit": limit_text(row),
                      "value": value, "status": status_of(run, row, worst is not None),
                      "source": f"{source_of(run, row)} ({run.label})"})

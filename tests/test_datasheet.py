@@ -58,6 +58,13 @@ def test_limits_conditions_and_sources(case):
     assert rows["sndr"]["source"].startswith("model (signoff run ")
 
 
+def test_a_bench_without_corners_names_no_corner(case):
+    rows = rows_of(case)
+    assert rows["slack"]["conditions"] == "OpenROAD: worst setup slack; no analog corner: the flow times its own Liberty corners"
+    assert rows["slack"]["value"] == "18.6 ns"
+    assert rows["late"]["value"] == "33.7 ns at ss_cold"
+
+
 def test_blocks_are_filled_with_their_sources(case):
     text = (case / "datasheet.md").read_text()
     filled = datasheet.fill(text, {"characteristics": (["a/report.json"], ["| row |"]), "status": (["p"], [])})

@@ -31,6 +31,11 @@ name = "model"
 command = "python3 -m model.blocks"
 cell = ["cdac"]
 
+[[bench]]
+name = "flow"
+command = "flow/run.sh"
+no_corners = "the flow times its own Liberty corners"
+
 [[spec]]
 name = "late"
 figure = "step.late_ns"
@@ -86,3 +91,11 @@ max = 0.7
 unit = "LSB"
 about = "model: worst |INL|"
 stretch = true
+
+[[spec]]
+name = "slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+about = "OpenROAD: worst setup slack"
+corners = ["tt"]

@@ -57,15 +57,15 @@ comparator, switch and driver benches simulate their block's schematic
 alone. Rows not met or not built are listed in `signoff/pending`, which CI
 prints.
 
-All figures below come from one local `signoff run signoff/sar10.toml` on
-2026-12-25 (8 cores, 29 min with the faults). That run ended SIGNOFF FAIL
-only because hold_droop_diff, which it met, was still listed in
-`signoff/pending`; the row was then removed, and the clean-clone CI run
-named in section 4 repeats these figures with fixed seeds. The model rows
-come from the model of errors and noise (`model/`), whose parameters the
+All figures below come from the one `.ci/run` on a clean clone on
+2026-12-25, whose `signoff run signoff/sar10.toml` ended SIGNOFF OPEN. The
+model rows come from the model of errors and noise (`model/`), whose parameters the
 model bench takes at each corner from its own block runs on the extracted
 array; its comparator noise is an estimate from .noise, because ngspice has
-no periodic noise analysis.
+no periodic noise analysis. A corner's model run took 95 to 103 CPU s in
+that run, of which 2.3 to 2.4 s is the model's 200 instances and the rest
+its block simulations, and the agree bench took 2897 CPU s for its 32
+transistor conversions.
 
 | row              | limit             | result | bench, corners and view |
 |------------------|-------------------|--------|-------------------------|
@@ -133,8 +133,10 @@ whole set-up on a fresh machine:
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
 is not a sign-off. `.ci/run` installs what the tests use and calls `make test`;
-on a clean clone with an empty HOME it passed in 17 min on 8 cores (129 CPU-min)
-on 2026-12-25, ending SIGNOFF OPEN for both configurations.
+on a clean clone with an empty HOME it passed in 29 min on 8 cores on
+2026-12-25, ending SIGNOFF OPEN for both configurations and catching all
+five planted faults (two of the array's layout, the driver's, the
+comparator's and the logic's).
 
 ## 5. Ports
 
