@@ -237,3 +237,28 @@ ss_cold to 69 ns and 41 ns. The sign-off run of 2026-12-25 with the new
 pair read all eight dc codes exact at every corner, cmp_offset_cm 0.53 mV at
 ss_hot against 0.50 mV before, and a no-missing-codes yield of 99.0 % at
 ss_hot against 99.5 % before, on the row's limit.
+
+## 17. Missing codes at the MSB transition at fast, hot and the high supply
+
+The model, run at every corner (sign-off run of 2026-12-25, extracted
+array), gave a no-missing-codes yield of 96 % at ff, 85 C, 1.32 V and 99.0 %
+at ss_hot, against 99 %. Every miss but one is code 511, and the other is
+512: the comparator's offset moves between the MSB's common mode near
+0.5 V and the last bits' near 1.0 V (0.63 mV sigma over the model's 16
+seeds at both corners, row cmp_offset_cm), and with the capacitor mismatch
+of the MSB transition this empties a code. A probe of the model at ss_hot
+gave 100 % with either cause alone. The fix, a redundant decision in the
+spare clocks with its digital correction (design review R5, R12 and R32),
+is not built; the own row nmc_every_corner holds the yield at every corner
+and stands in signoff/pending.
+
+## 18. Common-mode droop near zero input worst at typical and slow
+
+The hold_droop rows ran at ff_hot only, on the reasoning that leakage is
+worst there. Runs of 2026-12-25 at the other corners with vdd at 1.08 V read
+a common-mode droop near zero input of 0.49 LSB at tt and 0.48 LSB at
+ss_cold and ss_hot, against 0.30 LSB at ff_hot: the input pair's gate
+current flows while the latch resolves a decision within 1 mV, and the latch
+is slowest at slow and typical. The differential droop is largest at ff_hot
+(0.043 LSB). Both rows now run at every corner, and hold_droop_cm stays
+missed and pending (entry 10).
