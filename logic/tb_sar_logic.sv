@@ -24,14 +24,7 @@ module tb_sar_logic;
   // every port of the logic connects to the signal of its own name
   sar_logic dut (.*);
 
-  tb_sar_array array (
-    .rst_n  (rst_n),
-    .topr_n (topr_n),
-    .clkc   (clkc),
-    .dp     (dp),
-    .dn     (dn),
-    .cmp    (cmp)
-  );
+  tb_sar_array array (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 

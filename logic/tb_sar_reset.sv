@@ -21,14 +21,7 @@ module tb_sar_reset;
 
   // cmp is unknown from the start and again from each reset until the
   // comparator's next decision
-  tb_sar_array #(.UNKNOWN_IN_RESET(1'b1)) array (
-    .rst_n  (rst_n),
-    .topr_n (topr_n),
-    .clkc   (clkc),
-    .dp     (dp),
-    .dn     (dn),
-    .cmp    (cmp)
-  );
+  tb_sar_array #(.UNKNOWN_IN_RESET(1'b1)) array (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
