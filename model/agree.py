@@ -62,7 +62,7 @@ def transistor_code(corner, vdiff):
 def model_code(path, vdiff):
     from model import converter, params
     try:
-        return int(converter.nominal_code(params.load(path), vdiff))
+        return converter.nominal_code(params.load(path), vdiff)
     except params.ParamError as error:
         raise BadRun(str(error)) from None
 

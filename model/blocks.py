@@ -410,7 +410,7 @@ def main(argv=None):
     blocks_cpu = children_cpu_s()
 
     lines = [f"{name} = {value:.6g}" for name, value in summary(values)]
-    if not arguments.nominal and (ROOT / "model" / "__main__.py").exists():
+    if not arguments.nominal:
         done = subprocess.run([sys.executable, "-m", "model", str(path)], cwd=ROOT, capture_output=True, text=True)
         sys.stderr.write(done.stderr)
         if done.returncode != 0:

@@ -89,12 +89,12 @@ def differential(vdiff_v, vcm_v):
     return vcm_v + vdiff / 2, vcm_v - vdiff / 2
 
 
-def nominal_code(params, vdiff_v, vcm_v=0.5):
-    """Noise-free, mismatch-free code of one DC input."""
-    vinp, vinn = differential(vdiff_v, vcm_v)
-    return int(convert(params, nominal_instance(params), vinp, vinn)[0, 0])
-
-
 def nominal_codes(params, vdiff_v, vcm_v=0.5):
+    """Noise-free, mismatch-free codes of DC inputs."""
     vinp, vinn = differential(np.atleast_1d(vdiff_v), vcm_v)
     return convert(params, nominal_instance(params), vinp, vinn)[0]
+
+
+def nominal_code(params, vdiff_v, vcm_v=0.5):
+    """Noise-free, mismatch-free code of one DC input."""
+    return int(nominal_codes(params, vdiff_v, vcm_v)[0])

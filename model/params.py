@@ -155,21 +155,21 @@ class _Reader:
             raise ParamError(f"{self.source}: {key} is {value!r}, not a finite number")
         return float(value)
 
-    def _inside(self, key, value, low, high, unit):
+    def _checked(self, key, value, low, high, unit):
+        value = self._finite(key, value)
         if not low <= value <= high:
             raise ParamError(f"{self.source}: {key} is {value:g}, outside {low:g} to {high:g} {unit} "
                              "(a figure in the wrong unit?)")
         return value
 
     def number(self, key, low, high, unit):
-        return self._inside(key, self._finite(key, self.get(key)), low, high, unit)
+        return self._checked(key, self.get(key), low, high, unit)
 
     def vector(self, key, low, high, unit):
         values = self.get(key)
         if not isinstance(values, list):
             raise ParamError(f"{self.source}: {key} must be a list of numbers")
-        return np.array([self._inside(f"{key}[{n}]", self._finite(f"{key}[{n}]", value), low, high, unit)
-                         for n, value in enumerate(values)])
+        return np.array([self._checked(f"{key}[{n}]", value, low, high, unit) for n, value in enumerate(values)])
 
     def seed_trips(self, key):
         pairs = self.get(key)
@@ -180,8 +180,7 @@ class _Reader:
         for n, pair in enumerate(pairs):
             if not isinstance(pair, list) or len(pair) != 2:
                 raise ParamError(f"{self.source}: {key}[{n}] must be a [low, high] pair")
-            table.append([self._inside(f"{key}[{n}]", self._finite(f"{key}[{n}]", value), *TRIP_V, "V")
-                          for value in pair])
+            table.append([self._checked(f"{key}[{n}]", value, *TRIP_V, "V") for value in pair])
         return np.array(table)
 
     def switch_curve(self, vref):
