@@ -378,7 +378,8 @@ signoff/pending until it exists.
      - Closed in the circuit. The latch's NMOS cross pair, which conducted
        at the release level and let the latch decide on its own mismatch, is
        0.5/2 um and stays off until the latch commits (failures note, entry
-       16). cmp_offset at ff_hot reads 2.29 mV sigma of 8 samples.
+       16). cmp_offset at ff_hot reads 2.29 mV sigma of 8 samples
+       (schematic comparator).
      - Row sndr at ff_hot (model, 16 seeds of trip pairs at each corner).
        No locked row judges the offset or the yield at ff_hot.
    * - R32

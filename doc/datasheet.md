@@ -204,4 +204,5 @@ The open items of signoff/pending are listed below with their reasons.
 | sar10:spec:hold_droop_cm | 0.49 LSB at vdiff 0.001 at tt, 0.48 LSB at ss_cold and ss_hot, 0.30 LSB at ff_hot, and 0.14 LSB at vdiff -0.95 and 0.95 at ff_hot (hold_droop, every corner with vdd at 1.08 V, extracted array) against 0.1 LSB after three recorded attempts (failures note, entry 10): near zero input every decision is within 1 mV and the input pair sits discharged, drawing gate current, until the latch resolves, which takes longest at slow and typical |
 | cdac:spec:yp_all | 14.1 fF each half (cdac_cap, extracted, every corner) against 3 fF for yp to everything but its own 17 units as the kit models them: Magic adds 0.17 fF between the plates of each unit (2.9 fF), and most of the rest is the guard units on b2 above each sub block, which take yp's fringe off ground and add it to b2 (w2/w1 = 2.09 in cdac_step); yp to ground and to nets other than tp and its own bottom plates is 2.59 fF (row yp_load) |
 | review_open | open findings of the review of the later changes, design review R24 and R25, and the runs named in R27 and R28 (gates against en at r4, inputs within 100 uV of each seed's trip): not run yet |
+| stretch | stretch rows missed, which gate nothing: inl 0.94 LSB at ff_hot against 0.7 LSB (model, nominal instance, endpoint fit, extracted array, clean-clone CI run of 2026-12-25; 0.82 to 0.87 LSB at the other corners), which follows the sawtooth of the unit bridge's main-LSB step (bridge_step 0.43 LSB, inside its window); cdac yp_ground 3.21 fF against 3 fF (cdac_cap, extracted, same run) |
 <!-- end generated: status -->

@@ -227,10 +227,11 @@ the first nanosecond, before fp and fn had parted. Trip shifts for a 2 mV
 gate shift of one device gave 7.5 mV per mV for the latch PMOS, 4.1 for XM8
 and 1.85 for XM10, against 0.29, 0.03 and 0.14 at tt, so the first stage's
 gain at the decision fell from about 7 to 0.54. XM8/XM9 are now 0.5/2 um and
-stay off until the latch commits. cmp_offset at ff_hot then read 2.29 mV and
-0.46 mV (8 samples), and at tt 2.12 mV and 0.336 mV against 0.331 mV before
-(40 samples). cmp_resolve at ss_cold read 33.8 ns over 40 samples, power at
-tt 2.53 uW, and the dc run at ff, 85 C, 1.08 V read all eight codes exact. A
+stay off until the latch commits. cmp_offset (schematic comparator) at
+ff_hot then read 2.29 mV and 0.46 mV (8 samples), and at tt 2.12 mV and
+0.336 mV against 0.331 mV before (40 samples). cmp_resolve (schematic) at
+ss_cold read 33.8 ns over 40 samples, power at tt 2.53 uW, and the dc run at
+ff, 85 C, 1.08 V read all eight codes exact (both with the extracted array). A
 stronger release pair (3/4.5 um) or a longer latch PMOS (2/2.8 um) also
 removed the offset in single-device runs, but took the nominal decision at
 ss_cold to 69 ns and 41 ns. The sign-off run of 2026-12-25 with the new
