@@ -65,7 +65,7 @@ lower, give the code
 
 where e6 is the decision that raised c. rst_n is released just after a
 rising edge, as by the hub's reset synchroniser. With cal_load high at the
-release, the first conversion starts at the second rising edge after the
+release, the first conversion starts at the first rising edge after the
 release, and the trim takes cal_code at its r1.
 
 The comparator's offset is trimmed by a 6-bit code (offset binary, 32 at
@@ -92,61 +92,61 @@ bench, with the run that made it. The converter benches (dc, power,
 input_step, hold_droop) and the array's bit steps simulate the drawn array
 from its extracted netlist (capacitance only) with the other blocks as
 schematics, and the route loads outside the array are estimated. The
+converter benches load the trim's centre code (32) with cal_en low. The
 comparator, switch and driver benches simulate their block's schematic
-alone. Rows not met or not built are listed in `signoff/pending`, which CI
-prints.
+alone, the comparator's with its trim at the centre code. Rows not met or
+not built are listed in `signoff/pending`, which CI prints.
 
-The table's figures come from the `.ci/run` on a clean clone on 2026-12-25
-that closed the binary weights and the redundant step, before the offset
-calibration was built, whose `signoff run signoff/sar10.toml` ended SIGNOFF
-OPEN. Section 3.1 gives what the calibration changed. The
-model rows come from the model of errors and noise (`model/`), whose
-parameters the model bench takes at each corner from its own block runs on
-the extracted array; its comparator noise is an estimate from .noise,
-because ngspice has no periodic noise analysis. A corner's model run took
-98.5 to 104.3 CPU s in that run, of which 3.5 to 4.0 s is the model's 200
-instances and the rest its block simulations, and the agree bench took
-2948 CPU s for its 32 transistor conversions.
+The table's figures come from the `.ci/run` on a clean clone on 2026-12-26,
+whose `signoff run signoff/sar10.toml` ended SIGNOFF OPEN with only rows of
+`signoff/pending` open. The model rows come from the model of errors and
+noise (`model/`), whose parameters the model bench takes at each corner
+from its own block runs on the extracted array; its comparator noise is an
+estimate from .noise, because ngspice has no periodic noise analysis. A
+corner's model run took 142.2 to 154.3 CPU s in that run, of which 5.5 to
+5.9 s is the model's 200 instances and the rest its block simulations, and
+the agree bench took 4382 CPU s for its 32 transistor conversions.
 
 | row              | limit             | result | bench, corners and view |
 |------------------|-------------------|--------|-------------------------|
 | codes_typ        | at most 1 LSB     | 0 LSB: all eight codes exact | dc, tt, 8 inputs, extracted array |
 | codes_corners    | at most 2 LSB     | 0 LSB: all eight codes exact at every corner | dc, all four corners, extracted array |
 | top and sub nodes | inside the rails | 0.042 to 1.044 V over the judged conversion | dc, all four corners, extracted array |
-| cmp_resolve      | at most 40 ns     | 33.79 ns, worst of 40 samples (31.48 to 33.79 ns), 1 mV past the trip at 0.45 V and 1.0 V common mode | cmp_speed, ss_cold, schematic |
-| cmp_offset_sigma | at most 5 mV      | 2.12 mV sigma of 40 samples | cmp_offset, tt, schematic |
+| cmp_resolve      | at most 40 ns     | 39.37 ns, worst of 40 samples (37.20 to 39.37 ns), 1 mV past the trip at 0.45 V and 1.0 V common mode | cmp_speed, ss_cold, schematic |
+| cmp_offset_sigma | at most 5 mV      | 1.84 mV sigma of 40 samples | cmp_offset, tt, schematic |
 | switch_ron       | at most 20 kohm   | 0.91 kohm at vdd/2 | sw_ron, ss_cold, schematic |
-| power            | at most 5 uW      | 2.76 uW (2.42 uW vdd, 0.34 uW reference) | power, tt, extracted array |
+| power            | at most 5 uW      | 3.33 uW (2.99 uW vdd, 0.34 uW reference), with the calibration decision at f15 | power, tt, extracted array |
 | model_agrees     | at most 1 LSB     | 0 LSB: all 32 codes equal | agree, all four corners, 8 inputs, model against a transistor conversion with the extracted array |
-| sndr             | at least 56 dB    | 60.69 dB at ff_hot (60.80 tt, 60.77 ss_cold, 60.73 ss_hot), median of 200 instances | model, all four corners, extracted array |
+| sndr             | at least 56 dB    | 60.70 dB at ff_hot (60.81 tt, 60.77 ss_cold, 60.74 ss_hot), median of 200 instances | model, all four corners, extracted array |
 | no_missing_codes | at least 99 %     | 100 % at ss_cold and ss_hot, of 200 instances | model, ss_cold and ss_hot, extracted array |
 | inl (stretch)    | at most 0.7 LSB   | 0.12 LSB at ff_hot (0.06 to 0.08 LSB elsewhere), nominal instance, endpoint fit | model, all four corners, extracted array |
-| logic_bench      | 0 failures        | 0 failures in five runs of the testbench (1034 conversions each, 364969 to 366003 checks and 57982 edge checks each) and the reset test (676 samples) | logic, Icarus, RTL |
-| logic_setup      | at least 0 ns     | 18.34 ns, worst of slow and fast | flow, OpenROAD, routed sg13g2_stdcell |
-| logic_hold       | at least 0 ns     | 0.122 ns, worst of slow and fast (clock-gate hold 0.154 ns) | flow, OpenROAD, routed sg13g2_stdcell |
+| logic_bench      | 0 failures        | 0 failures in five runs of the testbench (1034 conversions each, 398148 to 399182 checks and 60115 edge checks each), the reset test (740 samples) and the calibration test (13024 checks) | logic, Icarus, RTL |
+| logic_setup      | at least 0 ns     | 17.96 ns, worst of slow and fast | flow, OpenROAD, routed sg13g2_stdcell |
+| logic_hold       | at least 0 ns     | 0.108 ns, worst of slow and fast (clock-gate hold 0.165 ns) | flow, OpenROAD, routed sg13g2_stdcell |
 | logic_routed     | 0 violations      | 0 | flow, OpenROAD, routed sg13g2_stdcell |
-| logic_power (own row) | at most 4 uW | missed: 5.02 uW at typical (6.28 uW, the higher of slow and fast) | flow, OpenROAD, routed sg13g2_stdcell, testbench activity on every net |
-| cdac_binary (own row) | at most 0.15 LSB | 0.109 LSB at ff_hot (0.050 to 0.065 LSB elsewhere), b8 against b7 to b3 plus c | cdac_step, all four corners, extracted array loaded as in the core |
+| logic_power (own row) | at most 4 uW | missed: 6.08 uW at typical (7.65 uW, the higher of slow and fast) | flow, OpenROAD, routed sg13g2_stdcell, testbench activity on every net |
+| cdac_binary (own row) | at most 0.15 LSB | 0.109 LSB at ff_hot (0.050 to 0.066 LSB elsewhere), b8 against b7 to b3 plus c | cdac_step, all four corners, extracted array loaded as in the core |
 | cdac_c_b3 (own row) | at most 0.1 LSB | 0.0005 LSB | cdac_step, all four corners, extracted array |
 | cdac_sub_sum (own row) | at most 0.1 LSB | 0.022 LSB at ss_cold | cdac_step, all four corners, extracted array |
-| cdac_sub_weight (own row) | at most 2 % | 0.58 % at ss_cold | cdac_step, all four corners, extracted array |
-| bridge_step (own row) | -0.1 to 0.1 LSB | -0.019 to 0.024 LSB | cdac_step, all four corners, extracted array |
-| cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.53 mV at ss_hot, 0.34 mV at tt, 0.21 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
+| cdac_sub_weight (own row) | at most 2 % | 0.57 % at ss_hot | cdac_step, all four corners, extracted array |
+| bridge_step (own row) | -0.1 to 0.1 LSB | -0.019 to 0.023 LSB | cdac_step, all four corners, extracted array |
+| cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.48 mV at ss_hot, 0.32 mV at tt, 0.20 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
 | nmc_every_corner (own row) | at least 99 % | 100 % at every corner, of 200 instances | model, all four corners, extracted array |
 | input_step_high (own row) | at most 0.2 V | 0.022 V above vdd at ss_cold | input_step, all four corners, extracted array |
 | input_step_low (own row) | at most 0.2 V | 0 V | input_step, all four corners, extracted array |
-| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.49 LSB with the input near zero at tt (0.48 LSB at ss_cold and ss_hot, 0.29 LSB at ff_hot), 0.05 to 0.15 LSB at full scale | hold_droop, all four corners at 1.08 V, extracted array |
+| hold_droop_cm (own row) | at most 0.1 LSB | missed: 0.49 LSB with the input near zero at tt (0.48 LSB at ss_cold and ss_hot, 0.30 LSB at ff_hot), 0.05 to 0.15 LSB at full scale | hold_droop, all four corners at 1.08 V, extracted array |
 | hold_droop_diff (own row) | at most 0.05 LSB | 0.033 LSB at full scale at ff_hot | hold_droop, all four corners at 1.08 V, extracted array |
 | driver_tau (own row) | at most 15 ns | 8.86 ns at ss_cold | drv_tau, all four corners, schematic |
 
-The analog blocks draw 2.76 uW at typical and the logic 5.02 uW (the flow's
-power report at typical, with the testbench's activity on every net), 7.78
-uW in all. With the worst corner's median SNDR of 60.69 dB (9.79 effective
-bits, from the model), the Walden figure of merit is 7.78 uW / (200 kS/s x
-2^9.79) = 44 fJ a conversion step, or 15.6 fJ for the analog power alone. The logic's own row
-stands in `signoff/pending` after four recorded structures: its four count
-flip-flops, the idle clock pins of its 17 clock gates and its clock buffers
-take most of it.
+The analog blocks draw 3.33 uW at typical and the logic 6.08 uW (the flow's
+power report at typical, with the testbench's activity on every net), 9.41
+uW in all. With the worst corner's median SNDR of 60.70 dB (9.79 effective
+bits, from the model), the Walden figure of merit is 9.41 uW / (200 kS/s x
+2^9.79) = 53 fJ a conversion step, or 18.8 fJ for the analog power alone.
+The logic's own row stands in `signoff/pending` after four recorded
+structures: its four count flip-flops, the idle clock pins of its clock
+gates and its clock buffers take most of it, and the calibration's
+registers and decodes about 1 uW.
 
 The array's weights are binary on the extracted array at every corner, and
 the redundant decision on c absorbs what is left of the MSB's error: the
@@ -155,60 +155,43 @@ ss_hot and ff_hot on the same parameters without the redundant step
 (`notes/model-study.md`, section 6). The comparator's offset change with
 common mode (row cmp_offset_cm) and the common-mode droop near zero input
 (row hold_droop_cm) stay missed after three recorded attempts each. The
-array's own configuration, `signoff/cdac.toml`, ends SIGNOFF PASS, with
-zero DRC errors and an LVS match. The block benches were run at four corner
-crossings outside CI (`make crossings`) before the weights were made binary,
-and `notes/crossings.md` records every figure; they have not been run since.
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics,
-power, area and sign-off status from the sign-off reports (`make plots`,
+block benches were run at four corner crossings outside CI (`make
+crossings`) before the weights were made binary, and `notes/crossings.md`
+records every figure; they have not been run since. The datasheet,
+`doc/datasheet.md`, gives the electrical characteristics, power, area and
+sign-off status from the sign-off reports of the same CI run (`make plots`,
 then `make datasheet`), with the plots of the model's INL, DNL and spectrum
-at its worst corner, the dc run's waveforms at tt and the array's layout.
-Its generated blocks were made from the CI run named above, before the
-calibration, and have not been made again since.
+at its worst corner, the dc run's waveforms at tt and the layouts of the
+drawn blocks.
 
-### 3.1 With the offset calibration
+### 3.1 Offset calibration
 
-The comparator now carries its 6-bit trim and the logic its search and
-background loop (`notes/calibration.md`). The converter benches load the
-centre code. The figures below come from two later CI runs on clean clones
-on 2026-12-25, the first (started 22:38) with the drawn top switches in
-the converter and the second (started 23:57) with their schematic again; both failed,
-the first on hold_droop_diff and a fault patch's header and over its time
-(failures note, entries 38 and 39), the second on the planted fault
-comparator_pair_bulk, which the model's new trip check turned into a crash
-and which the commit after it mends.
+The comparator carries a 6-bit trim and the logic its start-up search and
+background loop (`notes/calibration.md`). Their transistor benches run
+outside CI (`make calibration`); the figures below come from its run of
+2026-12-25, 40 seeds a corner for the trim and 8 start-up seeds at tt,
+schematic comparator and extracted array. The trim's step is under 0.43
+mV at every corner, and its range and residual are met at tt, ss_cold and
+ss_hot, but at ff_hot one seed of 40 lies past the range (0.92 against
+1.25 with the spare) and one steps back at the MSB carry. The start-up
+search ends on the right code for all eight seeds of its bench, with a
+full-scale step at the release, and codes 511 and 512 read exactly at the
+centres of their bins on seven of them; the eighth keeps an offset that
+the comparator's calibration does not see. The model, run on the model
+bench's parameter file at tt from before the trim, puts the converter's
+offset at 1.29 LSB sigma before calibration and 0.23 LSB after it.
 
-| row | limit | result | run and view |
-|-----|-------|--------|--------------|
-| cmp_resolve | at most 40 ns | 39.37 ns, worst of 40 samples at ss_cold (37.20 to 39.37 ns) | cmp_speed, schematic with the trim at its centre, 22:38 run |
-| cmp_offset_sigma | at most 5 mV | 1.84 mV sigma of 40 samples | cmp_offset, tt, schematic, 22:38 run |
-| power | at most 5 uW | 3.33 uW at tt, with the f15 decision and the trimmed comparator | power, 22:38 run, extracted array and top switches |
-| sndr | at least 56 dB | 60.67 dB at the worst corner (60.81 at tt), median of 200 instances | model, 22:38 run, extracted array |
-| no_missing_codes, nmc_every_corner | at least 99 % | 100 % at every corner | model, 22:38 run |
-| inl (stretch) | at most 0.7 LSB | 0.131 LSB at ff_hot | model, 22:38 run |
-| hold_droop_cm | at most 0.1 LSB | missed: 0.492 LSB near zero input at tt | hold_droop, 23:57 run |
-| cmp_offset_cm | at most 0.3 mV | missed: 0.477 mV at ss_hot, 0.317 mV at tt, 0.197 mV at ss_cold | cmp_offset, 22:38 run (0.477 mV at ss_hot in both) |
-| logic_power | at most 4 uW | missed: 6.08 uW at typical | flow, both runs |
-| logic_setup, logic_hold | at least 0 ns | 17.96 ns and 0.108 ns | flow, 22:38 run |
+### 3.2 Drawn blocks
 
-The trim's step is under 0.43 mV at every corner, and its range and
-residual are met at tt, ss_cold and ss_hot, but at ff_hot one seed of 40
-lies past the range (0.92 against 1.25 with the spare) and one steps back
-at the MSB carry. The start-up search ends on the right code for all eight
-seeds of its bench, with a full-scale step at the release, and codes 511 and
-512 read exactly at the centres of their bins on seven of them; the eighth
-keeps an offset that the comparator's calibration does not see. The model,
-run on the model bench's parameter file at tt from before the trim, puts
-the converter's offset at 1.29 LSB sigma before calibration and 0.23 LSB
-after it. These benches run outside CI (`make calibration`). The analog
-power rose by 0.57 uW at tt and the logic's by 1.06 uW against the run
-before the calibration; the analog rise was not broken down.
-
-The top switches and the comparator with its trim are drawn and pass DRC
-and LVS in `signoff/sw_top.toml` and `signoff/comparator.toml`. The
-converter still simulates both schematics: the drawn comparator decides in
-47.3 ns at ss_cold against 40 ns, and the drawn top switches doubled the
-differential droop at ff_hot for a reason not found yet (`signoff/pending`).
+Besides the array, the top switches and the comparator with its trim are
+drawn and pass DRC and LVS in `signoff/sw_top.toml` and
+`signoff/comparator.toml`; in the CI run above, `signoff/cdac.toml` and
+`signoff/sw_top.toml` ended SIGNOFF PASS and `signoff/comparator.toml`
+SIGNOFF OPEN. The converter still simulates the schematics of both: the
+drawn comparator decides in 47.3 ns at ss_cold against 40 ns (row
+cmp_decision, extracted block, no mismatch), and the drawn top switches
+doubled the differential droop at ff_hot for a reason not found yet
+(`signoff/pending`). The sampling switches and the drivers have no layout.
 
 ## 4. Set-up and use
 
@@ -237,13 +220,12 @@ trim on 40 seeds a corner and the converter's start-up on 8 seeds), which
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
 is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
-On a clean clone with an empty HOME it passed in 31 min 27 s on 8 cores on
-2026-12-25 before the calibration, catching all six planted faults of then.
-With the calibration its run started at 23:57 took 37 min 57 s and failed
-one planted fault (section 3.1); the run of the commit that mends it,
-started at 00:35, passed in 37 min 59 s, ending SIGNOFF PASS for cdac and
-sw_top and SIGNOFF OPEN for sar10 and the comparator, with every planted
-fault caught. The planted
+On a clean clone with an empty HOME it passed in 42 min 21 s on 8 cores
+(302 CPU minutes) on 2026-12-26, over the 30 minutes that CI aims at and
+under its 45: 545 tests passed and the two listed misses of
+`tests/test_model_transistors.py` failed as expected, `signoff/cdac.toml` and `signoff/sw_top.toml` ended
+SIGNOFF PASS, `signoff/sar10.toml` and `signoff/comparator.toml` SIGNOFF
+OPEN, and every planted fault was caught. The planted
 faults are two of the array's layout (cdac_yp_beside_tp,
 cdac_layout_no_term), the driver's (dac_driver_b8_narrow), the comparator's
 (comparator_pair_bulk), three of the logic (sar_logic_wrong_bit,
