@@ -437,10 +437,14 @@ def area(sar10, cdac, gds, blocks=()):
     drawn_alone = [name for name in schematic if name in {block for block, _ in own}]
     plain = [name for name in schematic if name not in drawn_alone]
     if drawn_alone:
-        lines += ["", f"{listed(drawn_alone)} {'are' if len(drawn_alone) > 1 else 'is'} drawn with "
-                  "a configuration of its own, but the converter's benches still simulate the schematic."]
+        many = len(drawn_alone) > 1
+        lines += ["", f"{listed(drawn_alone)} {'are each' if many else 'is'} drawn with a configuration of "
+                  f"{'their' if many else 'its'} own, but the converter's benches still simulate "
+                  f"{'their schematics' if many else 'its schematic'}."]
     if plain:
-        lines += ["", f"{listed(plain)} {'have' if len(plain) > 1 else 'has'} no layout, so no area is given for them."]
+        many = len(plain) > 1
+        lines += ["", f"{listed(plain)} {'have' if many else 'has'} no layout, so no area is given for "
+                  f"{'them' if many else 'it'}."]
     return lines
 
 

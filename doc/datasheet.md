@@ -222,7 +222,7 @@ The sizes below are taken from the drawn array and from the logic's floorplan.
 | sw_top, area in the LVS check | 173 um² | signoff run signoff/sw_top.toml, 2026-12-26 |
 | comparator, area in the LVS check | 2700 um² | signoff run signoff/comparator.toml, 2026-12-26 |
 
-sw_top and comparator are drawn with a configuration of its own, but the converter's benches still simulate the schematic.
+sw_top and comparator are each drawn with a configuration of their own, but the converter's benches still simulate their schematics.
 
 sw_sample and dac_driver have no layout, so no area is given for them.
 <!-- end generated: area -->
