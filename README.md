@@ -145,8 +145,9 @@ bits, from the model), the Walden figure of merit is 9.41 uW / (200 kS/s x
 2^9.79) = 53 fJ a conversion step, or 18.8 fJ for the analog power alone.
 The logic's own row stands in `signoff/pending` after four recorded
 structures: its four count flip-flops, the idle clock pins of its clock
-gates and its clock buffers take most of it, and the calibration's
-registers and decodes about 1 uW.
+gates and its clock buffers take most of it. The calibration's logic
+added 1.06 uW to the 5.02 uW of the CI run of 2026-12-25 before it
+(failures note, entry 28).
 
 The array's weights are binary on the extracted array at every corner, and
 the redundant decision on c absorbs what is left of the MSB's error: the
@@ -220,13 +221,13 @@ trim on 40 seeds a corner and the converter's start-up on 8 seeds), which
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
 is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
-On a clean clone with an empty HOME it passed in 42 min 21 s on 8 cores
-(302 CPU minutes) on 2026-12-26, over the 30 minutes that CI aims at and
-under its 45: 545 tests passed and the two listed misses of
-`tests/test_model_transistors.py` failed as expected, `signoff/cdac.toml` and `signoff/sw_top.toml` ended
-SIGNOFF PASS, `signoff/sar10.toml` and `signoff/comparator.toml` SIGNOFF
-OPEN, and every planted fault was caught. The planted
-faults are two of the array's layout (cdac_yp_beside_tp,
+On a clean clone with an empty HOME it passed in 42 min 21 s on 8 cores (302
+CPU minutes) on 2026-12-26, over the 30 minutes that CI aims at and under
+its 45: 545 tests passed and the two listed misses of
+`tests/test_model_transistors.py` failed as expected, `signoff/cdac.toml`
+and `signoff/sw_top.toml` ended SIGNOFF PASS, `signoff/sar10.toml` and
+`signoff/comparator.toml` SIGNOFF OPEN, and every planted fault was caught.
+The planted faults are two of the array's layout (cdac_yp_beside_tp,
 cdac_layout_no_term), the driver's (dac_driver_b8_narrow), the comparator's
 (comparator_pair_bulk), three of the logic (sar_logic_wrong_bit,
 sar_logic_redundant_weight, sar_logic_cal_direction), the top switches'
