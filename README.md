@@ -221,18 +221,19 @@ trim on 40 seeds a corner and the converter's start-up on 8 seeds), which
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
 is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
-On a clean clone with an empty HOME it passed in 42 min 21 s on 8 cores (302
-CPU minutes) on 2026-12-26, over the 30 minutes that CI aims at and under
-its 45: 545 tests passed and the two listed misses of
-`tests/test_model_transistors.py` failed as expected, `signoff/cdac.toml`
-and `signoff/sw_top.toml` ended SIGNOFF PASS, `signoff/sar10.toml` and
-`signoff/comparator.toml` SIGNOFF OPEN, and every planted fault was caught.
-The planted faults are two of the array's layout (cdac_yp_beside_tp,
-cdac_layout_no_term), the driver's (dac_driver_b8_narrow), the comparator's
-(comparator_pair_bulk), three of the logic (sar_logic_wrong_bit,
-sar_logic_redundant_weight, sar_logic_cal_direction), the top switches'
-(sw_top_main_half_width) and the comparator layout's
-(comparator_pair_order).
+On clean clones with an empty HOME it passed twice on 2026-12-26 on 8 cores,
+in 42 min 21 s (302 CPU minutes) and then in 45 min 29 s (325 CPU minutes),
+over the 30 minutes that CI aims at and, the second time, over its 45
+(`signoff/pending`, row ci_time). In each, 545 tests passed and the two
+listed misses of `tests/test_model_transistors.py` failed as expected,
+`signoff/cdac.toml` and `signoff/sw_top.toml` ended SIGNOFF PASS,
+`signoff/sar10.toml` and `signoff/comparator.toml` SIGNOFF OPEN, and every
+planted fault was caught. The planted faults are two of the array's layout
+(cdac_yp_beside_tp, cdac_layout_no_term), the driver's
+(dac_driver_b8_narrow), the comparator's (comparator_pair_bulk), three of
+the logic (sar_logic_wrong_bit, sar_logic_redundant_weight,
+sar_logic_cal_direction), the top switches' (sw_top_main_half_width) and the
+comparator layout's (comparator_pair_order).
 
 ## 5. Ports
 

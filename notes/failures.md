@@ -541,3 +541,14 @@ sampling network's and the array's mismatch, which a decision at tp = tn
 does not see; the model puts the calibrated offset at about 0.23 LSB sigma
 at tt. Not fixed: it needs the calibration decision taken through the
 sampling network, with the inputs shorted, or a digital offset term.
+
+## 41. CI at the edge of its 45 minutes
+
+Two `.ci/run`s on clean clones of unchanged circuits, benches and logic on
+2026-12-26 took 42 min 21 s (302 CPU minutes) and 45 min 29 s (325 CPU
+minutes) on 8 cores; both passed, and the second was over the 45 minutes
+that CI may take. sar10's spec check took 2092 s and 2256 s of each. The
+CPU time grew with the wall time, so the cause is not contention alone;
+it was not found. No fix is made yet: the converter benches and the model's
+block runs, which take most of the spec check, are where time can be cut.
+The item stands in signoff/pending as ci_time.
