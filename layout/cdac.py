@@ -360,8 +360,11 @@ def draw(out):
         rect("m4", min(x, x_tap) - 0.5, tap_y - 0.25, max(x, x_tap) + 0.5, tap_y + 0.25)
         rect("m4", x - 0.5, tap_y - 0.25, x + 0.5, y + 0.25)
         via4(x, y)
+        # the stub runs past the tap's centre by half its width, so it encloses
+        # the TopVia2 whole with 0.55 um beside it (TV2.d: 0.5 um)
+        x_stub = x_tap + (SPINE / 2 if x_tap > x_spine else -SPINE / 2)
         rect("tm2", x_spine - SPINE / 2, y_low, x_spine + SPINE / 2, tap_y + SPINE / 2)
-        rect("tm2", x_spine, tap_y - SPINE / 2, x_tap, tap_y + SPINE / 2)
+        rect("tm2", x_spine, tap_y - SPINE / 2, x_stub, tap_y + SPINE / 2)
         label("tm2", "t" + half, x_spine, y_low + 0.5)
 
         # yp or yn: straight up over guards to the top edge

@@ -1,14 +1,20 @@
 # ----------------------------------------------------------------------------
-# kit_rules.py : latch-up tie reach and wide-line spacing counts
+# kit_rules.py : latch-up tie reach, wide-line spacing and via landing counts
 # ----------------------------------------------------------------------------
 # Runs with python3 or $PYTHON_EXE, either of which must import klayout.db.
+# The kit's DRC deck checks a via's enclosure only where the via lies inside
+# its metal, so a via that runs past the metal's end is counted here.
 import sys
 
 import klayout.db as db
 
 # ---- Kit layers (GDS layer, datatype), from sg13g2.lyp ------------------------
 ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
-METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm2": (134, 0)}
+METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
+          "tm1": (126, 0), "tm2": (134, 0)}
+# via, the metal under it and the metal over it
+VIAS = {"v1": ((19, 0), "m1", "m2"), "v2": ((29, 0), "m2", "m3"), "v3": ((49, 0), "m3", "m4"),
+        "v4": ((66, 0), "m4", "m5"), "tv1": ((125, 0), "m5", "tm1"), "tv2": ((133, 0), "tm1", "tm2")}
 
 # ---- Rules (um) ---------------------------------------------------------------------
 TIE_REACH = 20.0
@@ -78,6 +84,20 @@ def wide_space_violations(layout, top, layer, width, run, space):
     return count
 
 
+def via_outside_violations(layout, top, via):
+    """Places where a via of one layer is not wholly inside the metal under it or the one over it."""
+    spec, under, over = VIAS[via]
+    index = layout.find_layer(*spec)
+    if index is None:
+        return 0
+    vias = db.Region(top.begin_shapes_rec(index))
+    vias.merged_semantics = False  # each via on its own, not the merged area
+    outside = vias.not_inside(region(layout, top, METALS[under])) + \
+        vias.not_inside(region(layout, top, METALS[over]))
+    outside.merge()  # a via outside both metals, or drawn twice, is one place
+    return outside.count()
+
+
 def figures(path):
     layout, top = load(path)
     result = {"lu_b_violations": lu_b_violations(layout, top)}
@@ -87,6 +107,12 @@ def figures(path):
         result[f"wide_space_{name}_violations"] = count
         total += count
     result["wide_space_violations"] = total
+    total = 0
+    for via in VIAS:
+        count = via_outside_violations(layout, top, via)
+        result[f"via_outside_{via}_violations"] = count
+        total += count
+    result["via_outside_violations"] = total
     return result
 
 

@@ -29,7 +29,8 @@ layout-plot: build/layout/cdac.gds build/layout/sw_top.gds build/layout/comparat
 	python3 layout/plot_block.py build/layout/sw_top.gds sw_top doc/sw_top_layout.png
 	python3 layout/plot_block.py build/layout/comparator.gds comparator doc/comparator_layout.png
 
-# ---- Own kit rules: LU.b and wide-line space, counts must be zero ----------
+# ---- Own kit rules: LU.b, wide-line space, vias inside their metals --------
+# Every count must be zero.
 KIT_RULES_GDS = build/layout/cdac.gds build/layout/sw_top.gds build/layout/comparator.gds
 
 .PHONY: kit-rules
@@ -39,6 +40,7 @@ kit-rules: $(KIT_RULES_GDS)
 	  echo "== $$gds"; cat build/layout/kit_rules_$$(basename $$gds .gds).txt; \
 	  grep -qx 'lu_b_violations = 0' build/layout/kit_rules_$$(basename $$gds .gds).txt || exit 1; \
 	  grep -qx 'wide_space_violations = 0' build/layout/kit_rules_$$(basename $$gds .gds).txt || exit 1; \
+	  grep -qx 'via_outside_violations = 0' build/layout/kit_rules_$$(basename $$gds .gds).txt || exit 1; \
 	done
 
 # ---- Input pair of the comparator: centroids of inp and inn must coincide --

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_kit_rules.py : tests of the latch-up and wide-space counts
+# test_kit_rules.py : tests of the latch-up, wide-space and via landing counts
 # ----------------------------------------------------------------------------
 import subprocess
 import sys
@@ -22,7 +22,7 @@ def write_gds(folder, shapes, name="t.gds"):
     layout.dbu = 0.001
     cell = layout.create_cell("top")
     for spec, x1, y1, x2, y2 in shapes:
-        spec = kit_rules.METALS.get(spec, spec)
+        spec = kit_rules.METALS.get(spec) or (kit_rules.VIAS[spec][0] if spec in kit_rules.VIAS else spec)
         cell.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
     path = folder / name
     layout.write(str(path))
@@ -111,6 +111,51 @@ def test_counts_add_over_rules(tmp_path):
     code, result = run_script(write_gds(tmp_path, shapes))
     assert result["wide_space_m2_m5_violations"] == 2
     assert result["wide_space_violations"] == 2
+
+
+# ---- Via landing ---------------------------------------------------------------------
+# A 0.9 um TopVia2 on 2 um TopMetal1 and TopMetal2 lines; the via at x = 5 lies
+# at the lines' end, as at the array's tp and tn taps as first drawn.
+def tv2_lines(end_tm1=10.0, end_tm2=10.0):
+    return [("tm1", 0, -1, end_tm1, 1), ("tm2", 0, -1, end_tm2, 1)]
+
+
+def tv2(x):
+    return [("tv2", x - 0.45, -0.45, x + 0.45, 0.45)]
+
+
+@pytest.mark.parametrize("shapes, violations", [
+    (tv2_lines() + tv2(5), 0),                        # inside both
+    (tv2_lines(end_tm2=5) + tv2(5), 1),               # half past the TopMetal2's end
+    (tv2_lines(end_tm1=5) + tv2(5), 1),               # half past the TopMetal1's end
+    (tv2_lines(end_tm2=5.4) + tv2(5), 1),             # 0.05 um past it
+    (tv2_lines() + tv2(20), 1),                       # outside both metals: one place
+    (tv2_lines() + tv2(5) + tv2(5), 0),               # drawn twice, inside
+    (tv2_lines(end_tm2=5) + tv2(5) + tv2(5), 1),      # drawn twice, one place
+    ([("tm1", 0, -1, 10, 1), ("tm2", 0, -1, 5, 1), ("tm2", 5, -1, 10, 1)] + tv2(5), 0),  # two abutting shapes
+    ([("m2", 0, 0, 1, 1), ("m3", 0, 0, 1, 1), ("v2", 0.8, 0.4, 1.0, 0.6)], 0),          # Metal2 via at the edge
+    ([("m2", 0, 0, 1, 1), ("m3", 0, 0, 0.9, 1), ("v2", 0.8, 0.4, 1.0, 0.6)], 1),        # Metal3 short of it
+])
+def test_via_outside(tmp_path, shapes, violations):
+    code, result = run_script(write_gds(tmp_path, shapes))
+    assert code == 0
+    assert result["via_outside_violations"] == violations
+
+
+@pytest.mark.parametrize("bad_first", [False, True])
+def test_landed_and_unlanded_vias_in_either_order(tmp_path, bad_first):
+    good, bad = tv2(3), tv2(9.8)
+    shapes = tv2_lines() + (bad + good if bad_first else good + bad)
+    layout, top = kit_rules.load(write_gds(tmp_path, shapes))
+    assert kit_rules.via_outside_violations(layout, top, "tv2") == 1
+
+
+def test_via_counts_add_over_layers(tmp_path):
+    shapes = tv2_lines(end_tm2=5) + tv2(5) + [("m4", 0, 0, 1, 1), ("m5", 0, 0, 1, 1), ("v4", 0.9, 0.4, 1.1, 0.6)]
+    code, result = run_script(write_gds(tmp_path, shapes))
+    assert result["via_outside_tv2_violations"] == 1
+    assert result["via_outside_v4_violations"] == 1
+    assert result["via_outside_violations"] == 2
 
 
 # ---- Bad input ----------------------------------------------------------------------

@@ -265,7 +265,7 @@ The converter's top subcircuit `sar10` (circuit/sar10.sp) has these ports.
 | meas/     | measurement scripts that read a bench's run folder |
 | tests/    | tests of the measurement scripts, test cases and planted faults |
 | signoff/  | sign-off configurations of the converter and of each drawn block, locked limits and the pending list |
-| layout/   | layout scripts of the array, the top switches and the comparator, their plots, the own check of two kit rules and of the input pair's centroid |
+| layout/   | layout scripts of the array, the top switches and the comparator, their plots, the own check of three kit rules (latch-up tie reach, wide-line space, vias inside their metals) and of the input pair's centroid |
 | crossings/ | the corner crossings' configuration, make target and record script |
 | calibration/ | the configuration of the offset calibration's transistor benches, run by `make calibration` |
 | notes/    | error budget of the array, design failures met, the crossings and calibration records and the model study of the weights and the redundant step |

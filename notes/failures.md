@@ -552,3 +552,14 @@ CPU time grew with the wall time, so the cause is not contention alone;
 it was not found. No fix is made yet: the converter benches and the model's
 block runs, which take most of the spec check, are where time can be cut.
 The item stands in signoff/pending as ci_time.
+
+## 42. TopVia2 of the array's tp and tn taps half off its TopMetal2
+
+The array's GDS put each tap's TopVia2 at the very end of the TopMetal2 stub
+from the spine, so half of the via lay outside TopMetal2, at (1.6, 65.3) and
+(79.6, 65.3) um. The kit's DRC deck measures TV2.d only on via edges inside
+the metal, so neither it nor `signoff/cdac.toml` reported the via. The stub
+now runs 1 um past the via's centre, which leaves 0.55 um of TopMetal2 on
+every side (TV2.d asks 0.5 um). `layout/kit_rules.py` now counts every via,
+V1 to TopVia2, that is not wholly inside both of its metals, and `make test`
+fails on any in the three drawn blocks.
