@@ -97,15 +97,16 @@ comparator, switch and driver benches simulate their block's schematic
 alone, the comparator's with its trim at the centre code. Rows not met or
 not built are listed in `signoff/pending`, which CI prints.
 
-The table's figures come from the `.ci/run` on a clean clone on 2026-12-26,
-whose `signoff run signoff/sar10.toml` ended SIGNOFF OPEN with only rows of
-`signoff/pending` open. The model rows come from the model of errors and
-noise (`model/`), whose parameters the model bench takes at each corner
-from its own block runs on the extracted array; its comparator noise is an
-estimate from .noise, because ngspice has no periodic noise analysis. A
-corner's model run took 142.2 to 154.3 CPU s in that run, of which 5.5 to
-5.9 s is the model's 200 instances and the rest its block simulations, and
-the agree bench took 4382 CPU s for its 32 transistor conversions.
+The table's figures come from the last `.ci/run` on a clean clone on
+2026-12-26 (section 4), whose `signoff run signoff/sar10.toml` ended SIGNOFF
+OPEN with only rows of `signoff/pending` open. The model rows come from the
+model of errors and noise (`model/`), whose parameters the model bench takes
+at each corner from its own block runs on the extracted array; its
+comparator noise is an estimate from .noise, because ngspice has no periodic
+noise analysis. A corner's model run took 183.5 to 207.8 CPU s in that run,
+of which 4.4 to 6.6 s is the model's 200 instances and the rest its block
+simulations, and the agree bench took 5480 CPU s for its 32 transistor
+conversions.
 
 | row              | limit             | result | bench, corners and view |
 |------------------|-------------------|--------|-------------------------|
@@ -117,7 +118,7 @@ the agree bench took 4382 CPU s for its 32 transistor conversions.
 | switch_ron       | at most 20 kohm   | 0.91 kohm at vdd/2 | sw_ron, ss_cold, schematic |
 | power            | at most 5 uW      | 3.33 uW (2.99 uW vdd, 0.34 uW reference), with the calibration decision at f15 | power, tt, extracted array |
 | model_agrees     | at most 1 LSB     | 0 LSB: all 32 codes equal | agree, all four corners, 8 inputs, model against a transistor conversion with the extracted array |
-| sndr             | at least 56 dB    | 60.70 dB at ff_hot (60.81 tt, 60.77 ss_cold, 60.74 ss_hot), median of 200 instances | model, all four corners, extracted array |
+| sndr             | at least 56 dB    | 60.69 dB at ff_hot (60.81 tt, 60.77 ss_cold, 60.74 ss_hot), median of 200 instances | model, all four corners, extracted array |
 | no_missing_codes | at least 99 %     | 100 % at ss_cold and ss_hot, of 200 instances | model, ss_cold and ss_hot, extracted array |
 | inl (stretch)    | at most 0.7 LSB   | 0.12 LSB at ff_hot (0.06 to 0.08 LSB elsewhere), nominal instance, endpoint fit | model, all four corners, extracted array |
 | logic_bench      | 0 failures        | 0 failures in five runs of the testbench (1034 conversions each, 398148 to 399182 checks and 60115 edge checks each), the reset test (740 samples) and the calibration test (13024 checks) | logic, Icarus, RTL |
@@ -125,11 +126,11 @@ the agree bench took 4382 CPU s for its 32 transistor conversions.
 | logic_hold       | at least 0 ns     | 0.108 ns, worst of slow and fast (clock-gate hold 0.165 ns) | flow, OpenROAD, routed sg13g2_stdcell |
 | logic_routed     | 0 violations      | 0 | flow, OpenROAD, routed sg13g2_stdcell |
 | logic_power (own row) | at most 4 uW | missed: 6.08 uW at typical (7.65 uW, the higher of slow and fast) | flow, OpenROAD, routed sg13g2_stdcell, testbench activity on every net |
-| cdac_binary (own row) | at most 0.15 LSB | 0.109 LSB at ff_hot (0.050 to 0.066 LSB elsewhere), b8 against b7 to b3 plus c | cdac_step, all four corners, extracted array loaded as in the core |
+| cdac_binary (own row) | at most 0.15 LSB | 0.109 LSB at ff_hot (0.049 to 0.065 LSB elsewhere), b8 against b7 to b3 plus c | cdac_step, all four corners, extracted array loaded as in the core |
 | cdac_c_b3 (own row) | at most 0.1 LSB | 0.0005 LSB | cdac_step, all four corners, extracted array |
 | cdac_sub_sum (own row) | at most 0.1 LSB | 0.022 LSB at ss_cold | cdac_step, all four corners, extracted array |
-| cdac_sub_weight (own row) | at most 2 % | 0.57 % at ss_hot | cdac_step, all four corners, extracted array |
-| bridge_step (own row) | -0.1 to 0.1 LSB | -0.019 to 0.023 LSB | cdac_step, all four corners, extracted array |
+| cdac_sub_weight (own row) | at most 2 % | 0.58 % at ss_cold | cdac_step, all four corners, extracted array |
+| bridge_step (own row) | -0.1 to 0.1 LSB | -0.019 to 0.024 LSB | cdac_step, all four corners, extracted array |
 | cmp_offset_cm (own row) | at most 0.3 mV | missed: 0.48 mV at ss_hot, 0.32 mV at tt, 0.20 mV at ss_cold, sigma of 40 samples | cmp_offset, schematic |
 | nmc_every_corner (own row) | at least 99 % | 100 % at every corner, of 200 instances | model, all four corners, extracted array |
 | input_step_high (own row) | at most 0.2 V | 0.022 V above vdd at ss_cold | input_step, all four corners, extracted array |
@@ -140,7 +141,7 @@ the agree bench took 4382 CPU s for its 32 transistor conversions.
 
 The analog blocks draw 3.33 uW at typical and the logic 6.08 uW (the flow's
 power report at typical, with the testbench's activity on every net), 9.41
-uW in all. With the worst corner's median SNDR of 60.70 dB (9.79 effective
+uW in all. With the worst corner's median SNDR of 60.69 dB (9.79 effective
 bits, from the model), the Walden figure of merit is 9.41 uW / (200 kS/s x
 2^9.79) = 53 fJ a conversion step, or 18.8 fJ for the analog power alone.
 The logic's own row stands in `signoff/pending` after four recorded
@@ -219,21 +220,25 @@ trim on 40 seeds a corner and the converter's start-up on 8 seeds), which
 
 `signoff run signoff/sar10.toml` judges every row over the corners and the
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which
-is not a sign-off. `.ci/run` installs what the tests use and calls `make test`.
-On clean clones with an empty HOME it passed twice on 2026-12-26 on 8 cores,
-in 42 min 21 s (302 CPU minutes) and then in 45 min 29 s (325 CPU minutes),
-over the 30 minutes that CI aims at and, the second time, over its 45
-(`signoff/pending`, row ci_time). In each, 545 tests passed and the two
-listed misses of `tests/test_model_transistors.py` failed as expected,
-`signoff/cdac.toml` and `signoff/sw_top.toml` ended SIGNOFF PASS,
-`signoff/sar10.toml` and `signoff/comparator.toml` SIGNOFF OPEN, and every
-planted fault was caught. The planted faults are two of the array's layout
-(cdac_yp_beside_tp, cdac_layout_no_term), the driver's
-(dac_driver_b8_narrow), the comparator's (comparator_pair_bulk), three of
-the logic (sar_logic_wrong_bit, sar_logic_redundant_weight,
-sar_logic_cal_direction), the top switches' (sw_top_main_half_width) and the
-comparator layout's (comparator_pair_order).
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
+which is not a sign-off. `.ci/run` installs what the tests use and calls
+`make test`. On clean clones with an empty HOME it passed three times on
+2026-12-26 on 8 cores, in 42 min 21 s (302 CPU minutes), 45 min 29 s (325
+CPU minutes) and, last, in 55 min 22 s (391 CPU minutes), over the 30
+minutes that CI aims at and, the second and third time, over its 45
+(`signoff/pending`, row ci_time). The last run is of the present sources;
+the first two ran an array whose extraction differed by 0.013 fF on tp and
+on tn, and fewer tests. In the first two runs 545 tests passed and in the
+last 558, and in each the two listed misses of
+`tests/test_model_transistors.py` failed as expected, `signoff/cdac.toml`
+and `signoff/sw_top.toml` ended SIGNOFF PASS, `signoff/sar10.toml` and
+`signoff/comparator.toml` SIGNOFF OPEN, and every planted fault was caught.
+The planted faults are two of the array's layout (cdac_yp_beside_tp,
+cdac_layout_no_term), the driver's (dac_driver_b8_narrow), the comparator's
+(comparator_pair_bulk), three of the logic (sar_logic_wrong_bit,
+sar_logic_redundant_weight, sar_logic_cal_direction), the top switches'
+(sw_top_main_half_width) and the comparator layout's
+(comparator_pair_order).
 
 ## 5. Ports
 

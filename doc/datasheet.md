@@ -126,24 +126,24 @@ analysis.
 | switch_ron | transistors: on-resistance of one input's sampling switches in parallel at mid-rail (vdd/2); at ss_cold | at most 20 kohm | 0.9066 kohm at ss_cold | met | schematic (signoff run signoff/sar10.toml, 2026-12-26) |
 | power | transistors: analog supply plus reference charge at 200 kS/s, 3.2 MHz clock; at tt | at most 5 uW | 3.331 uW at tt | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | model_agrees | model against transistors: \|model code - transistor code\| at the eight DC inputs, every corner; at tt, ss_cold, ss_hot, ff_hot; vdiff at 8 points from -0.952148 to 0.954102 | at most 1 LSB | 0 LSB at tt vdiff=-0.9521484375 | met | model against transistors, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| sndr | model: median SNDR of 200 fixed-seed mismatch instances, near-Nyquist sine at -0.5 dBFS, noise included, parameters from this corner's block runs; at tt, ss_cold, ss_hot, ff_hot | at least 56 dB | 60.7 dB at ff_hot | met | model, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| sndr | model: median SNDR of 200 fixed-seed mismatch instances, near-Nyquist sine at -0.5 dBFS, noise included, parameters from this corner's block runs; at tt, ss_cold, ss_hot, ff_hot | at least 56 dB | 60.69 dB at ff_hot | met | model, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | no_missing_codes | model: share of 200 fixed-seed mismatch instances with no missing code; at ss_cold, ss_hot | at least 99 % | 100 % at ss_cold | met | model, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| inl | model: worst \|INL\| of the nominal instance; at tt, ss_cold, ss_hot, ff_hot | at most 0.7 LSB | 0.1214 LSB at ff_hot | stretch, met | model, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| inl | model: worst \|INL\| of the nominal instance; at tt, ss_cold, ss_hot, ff_hot | at most 0.7 LSB | 0.1212 LSB at ff_hot | stretch, met | model, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | logic_bench | RTL: self-checking bench against the reference model, plus a reset test in Icarus that counts unknown outputs; no analog corner: the RTL testbenches have no analog corner; Icarus runs them once | at most 0 count | 0 count | met | RTL (signoff run signoff/sar10.toml, 2026-12-26) |
 | logic_setup | OpenROAD: worst setup slack of the routed logic at slow and fast corners with a 5% derate; no analog corner: the flow times its own slow and fast Liberty corners in OpenROAD | at least 0 ns | 17.96 ns | met | OpenROAD (signoff run signoff/sar10.toml, 2026-12-26) |
 | logic_hold | OpenROAD: worst hold slack of the routed logic at slow and fast corners with a 5% derate; no analog corner: the flow times its own slow and fast Liberty corners in OpenROAD | at least 0 ns | 0.1081 ns | met | OpenROAD (signoff run signoff/sar10.toml, 2026-12-26) |
 | logic_routed | OpenROAD: violations left after detailed routing; no analog corner: the flow times its own slow and fast Liberty corners in OpenROAD | at most 0 count | 0 count | met | OpenROAD (signoff run signoff/sar10.toml, 2026-12-26) |
-| cdac_binary | extracted array, loaded as in the core: worst of b8 to b4 against the sum of the branches below it down to b3 and c; at tt, ss_cold, ss_hot, ff_hot | at most 0.15 LSB | 0.1094 LSB at ff_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| cdac_c_b3 | extracted array, loaded as in the core: c against b3; at tt, ss_cold, ss_hot, ff_hot | at most 0.1 LSB | 0.00047 LSB at ss_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| cdac_sub_sum | extracted array, loaded as in the core: sum of b2, b1 and b0 against 7 LSB; at tt, ss_cold, ss_hot, ff_hot | at most 0.1 LSB | 0.02192 LSB at ss_cold | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| cdac_sub_weight | extracted array, loaded as in the core: worst of b2, b1 and b0 against 4, 2 and 1 LSB; at tt, ss_cold, ss_hot, ff_hot | at most 2 % | 0.5691 % at ss_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| bridge_step | extracted array, loaded as in the core: DNL of the worse half's main-LSB step; at tt, ss_cold, ss_hot, ff_hot | -0.1 to 0.1 LSB | 0.02324 LSB at ff_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| cdac_binary | extracted array, loaded as in the core: worst of b8 to b4 against the sum of the branches below it down to b3 and c; at tt, ss_cold, ss_hot, ff_hot | at most 0.15 LSB | 0.109 LSB at ff_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| cdac_c_b3 | extracted array, loaded as in the core: c against b3; at tt, ss_cold, ss_hot, ff_hot | at most 0.1 LSB | 0.00053 LSB at ss_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| cdac_sub_sum | extracted array, loaded as in the core: sum of b2, b1 and b0 against 7 LSB; at tt, ss_cold, ss_hot, ff_hot | at most 0.1 LSB | 0.02179 LSB at ss_cold | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| cdac_sub_weight | extracted array, loaded as in the core: worst of b2, b1 and b0 against 4, 2 and 1 LSB; at tt, ss_cold, ss_hot, ff_hot | at most 2 % | 0.5752 % at ss_cold | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| bridge_step | extracted array, loaded as in the core: DNL of the worse half's main-LSB step; at tt, ss_cold, ss_hot, ff_hot | -0.1 to 0.1 LSB | 0.02368 LSB at ff_hot | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | cmp_offset_cm | transistors: change of comparator offset from 0.45 V to 1.0 V input common mode, sigma over the same seeds at both; at tt, ss_cold, ss_hot; sigma of 40 mismatch samples | at most 0.3 mV | 0.4767 mV at ss_hot, sigma of 40 samples | missed, pending | schematic (signoff run signoff/sar10.toml, 2026-12-26) |
 | nmc_every_corner | model with the extracted array: share of 200 fixed-seed mismatch instances with no missing code, at every corner; at tt, ss_cold, ss_hot, ff_hot | at least 99 % | 100 % at tt | met | model with the extracted array, extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | input_step_high | transistors with the extracted array: highest level of tp, tn, yp and yn above vdd while tracking after a full-scale input step; at tt, ss_cold, ss_hot, ff_hot | at most 0.2 V | 0.02207 V at ss_cold | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | input_step_low | transistors with the extracted array: lowest level of tp, tn, yp and yn below vss while tracking after a full-scale input step; at tt, ss_cold, ss_hot, ff_hot | at most 0.2 V | 0 V at tt | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| hold_droop_cm | transistors with the extracted array: common-mode droop of tp and tn over eleven decisions, in LSB at the top plates; at tt, ss_cold, ss_hot, ff_hot; vdd = 1.08; vdiff at 3 points from -0.95 to 0.95 | at most 0.1 LSB | 0.4922 LSB at tt vdd=1.08 vdiff=0.0009765625 | missed, pending | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
-| hold_droop_diff | transistors with the extracted array: differential droop of tp and tn over eleven decisions, in LSB at the top plates; at tt, ss_cold, ss_hot, ff_hot; vdd = 1.08; vdiff at 3 points from -0.95 to 0.95 | at most 0.05 LSB | 0.0327 LSB at ff_hot vdd=1.08 vdiff=0.95 | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| hold_droop_cm | transistors with the extracted array: common-mode droop of tp and tn over eleven decisions, in LSB at the top plates; at tt, ss_cold, ss_hot, ff_hot; vdd = 1.08; vdiff at 3 points from -0.95 to 0.95 | at most 0.1 LSB | 0.4918 LSB at tt vdd=1.08 vdiff=0.0009765625 | missed, pending | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
+| hold_droop_diff | transistors with the extracted array: differential droop of tp and tn over eleven decisions, in LSB at the top plates; at tt, ss_cold, ss_hot, ff_hot; vdd = 1.08; vdiff at 3 points from -0.95 to 0.95 | at most 0.05 LSB | 0.03258 LSB at ff_hot vdd=1.08 vdiff=0.95 | met | extracted layout (signoff run signoff/sar10.toml, 2026-12-26) |
 | driver_tau | schematic: time constant of the b8 driver into its 32 units, worst of rise, fall and enable; at tt, ss_cold, ss_hot, ff_hot | at most 15 ns | 8.863 ns at ss_cold | met | schematic (signoff run signoff/sar10.toml, 2026-12-26) |
 | logic_power | OpenROAD: power of the routed logic at the typical Liberty corner with the self-checking testbench's activity on every net; no analog corner: the flow times its own slow and fast Liberty corners in OpenROAD | at most 4 uW | 6.077 uW | missed, pending | OpenROAD (signoff run signoff/sar10.toml, 2026-12-26) |
 | tp_yp | coupling from tp to yp beyond the bridge unit; at tt, ss_cold, ff_hot | at most 0.5 fF | 0.262 fF at tt | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
@@ -152,10 +152,10 @@ analysis.
 | tp_b0 | coupling from tp to the b0 bottom plate; at tt, ss_cold, ff_hot | at most 0.1 fF | 0 fF at tt | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
 | yp_termination | C_y less its target, with the yp route; at tt, ss_cold, ff_hot | -3 to 3 fF | 1.422 fF at ff_hot | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
 | cdac_binary | extracted array alone: worst of b8 to b4 against the sum of the branches below it down to b3 and c; at tt, ss_cold, ff_hot | at most 0.15 LSB | 0.01713 LSB at ff_hot | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
-| cdac_c_b3 | extracted array alone: c against b3; at tt, ss_cold, ff_hot | at most 0.1 LSB | 0.00047 LSB at ff_hot | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
-| cdac_sub_sum | extracted array alone: sum of b2, b1 and b0 against 7 LSB; at tt, ss_cold, ff_hot | at most 0.1 LSB | 0.02765 LSB at ss_cold | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
-| cdac_sub_weight | extracted array alone: worst of b2, b1 and b0 against 4, 2 and 1 LSB; at tt, ss_cold, ff_hot | at most 2 % | 0.6457 % at ss_cold | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
-| bridge_step | extracted array alone: DNL of the worse half's main-LSB step; at tt, ss_cold, ff_hot | -0.1 to 0.1 LSB | -0.02613 LSB at ss_cold | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
+| cdac_c_b3 | extracted array alone: c against b3; at tt, ss_cold, ff_hot | at most 0.1 LSB | 0.00041 LSB at ff_hot | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
+| cdac_sub_sum | extracted array alone: sum of b2, b1 and b0 against 7 LSB; at tt, ss_cold, ff_hot | at most 0.1 LSB | 0.02757 LSB at ss_cold | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
+| cdac_sub_weight | extracted array alone: worst of b2, b1 and b0 against 4, 2 and 1 LSB; at tt, ss_cold, ff_hot | at most 2 % | 0.6446 % at ss_cold | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
+| bridge_step | extracted array alone: DNL of the worse half's main-LSB step; at tt, ss_cold, ff_hot | -0.1 to 0.1 LSB | -0.02614 LSB at ss_cold | met | extracted layout (signoff run signoff/cdac.toml, 2026-12-26) |
 | ron_main | extracted block alone: on-resistance of the worse main switch at vref; at tt, ss_cold, ff_hot | at most 5 kohm | 4.307 kohm at ss_cold | met | extracted layout (signoff run signoff/sw_top.toml, 2026-12-26) |
 | cmp_decision | extracted block alone: decision time at 1 mV beyond its own trip point, both signs, 0.45 and 1.0 V common mode; at tt, ss_cold, ff_hot | at most 40 ns | 47.28 ns at ss_cold | missed, pending | extracted layout (signoff run signoff/comparator.toml, 2026-12-26) |
 <!-- end generated: characteristics -->
@@ -198,7 +198,7 @@ The power at 200 kS/s and 3.2 MHz is given below, from signoff run signoff/sar10
 | logic, worst of slow and fast Liberty | 7.651 | OpenROAD, routed, testbench activity |
 | analog and logic at typical | 9.409 | the two rows above |
 
-The figure of merit P / (2^ENOB fs), with ENOB from the median SNDR at the worst corner (60.7 dB at ff_hot, model with the extracted array, same run), is 18.81 fJ a conversion step for the analog power alone and 53.14 fJ with the logic at typical.
+The figure of merit P / (2^ENOB fs), with ENOB from the median SNDR at the worst corner (60.69 dB at ff_hot, model with the extracted array, same run), is 18.82 fJ a conversion step for the analog power alone and 53.17 fJ with the logic at typical.
 <!-- end generated: power -->
 
 ## 8. Area and layout
@@ -259,5 +259,5 @@ The open items of signoff/pending are listed below with their reasons.
 | calibration | the offset calibration's transistor benches run outside CI (make calibration, calibration/sar10_calibration.toml, notes/calibration.md), because with them in CI the run took 55 minutes against 45 (failures note, entry 39); the run of 2026-12-25 (40 seeds a corner) misses at ff_hot trim_range 0.92 against 1.25 (seed 9), trim_residual 0.60 mV against 0.43 mV (seed 9) and trim_monotonic with 1 step back (seed 27), after three recorded attempts (entries 30 and 37: a six-bit trim whose step stays under 0.43 mV at tt spans at most about 8 mV at ff_hot, and a seventh bit is needed), and startup_codes 1 LSB against 0 on seed 2 of 8, from the offset that the comparator's calibration does not see (entry 40); the trim rows hold at tt, ss_cold and ss_hot and the start-up search is right on every seed; the drawn comparator is not simulated in the converter: extracted with its trim it decides in 47.3 ns at ss_cold against 40 ns (row cmp_decision of signoff/comparator.toml, pending) |
 | comparator:spec:cmp_decision | 47.3 ns at ss_cold and 42.0 ns at tt, 36.9 ns at ff_hot, worst at 0.45 V common mode (signoff run signoff/comparator.toml, extracted block with its trim, no mismatch, 2026-12-25 and again in the CI run of 2026-12-26) against 40 ns: the trim's 64 units a side and their wiring load fp and fn (failures note, entries 30, 33 and 36); the drawn comparator is therefore not taken into the converter |
 | sw_top_converter | the drawn top switches pass their own sign-off (signoff/sw_top.toml), but with their extraction in the converter hold_droop_diff read 0.066 LSB at ff_hot, 1.08 V, full scale against 0.05 LSB (0.033 LSB with their schematic, CI run of 2026-12-25; failures note, entry 38); the converter simulates their schematic until the cause at tn is found |
-| ci_time | .ci/run took 45 min 29 s on 8 cores (325 CPU minutes) on a clean clone on 2026-12-26 against 45, and 42 min 21 s (302 CPU minutes) on the same circuits, benches and logic earlier that day, against an aim of 30 (failures note, entry 41); both runs passed; the cause of the spread is not found and no time has been cut yet |
+| ci_time | .ci/run took 55 min 22 s on 8 cores (391 CPU minutes) on a clean clone on 2026-12-26 against 45, after 42 min 21 s (302 CPU minutes) and 45 min 29 s (325 CPU minutes) earlier that day, against an aim of 30 (failures note, entry 41); all three runs passed; the last simulated an array whose extraction differs from the run before only by 0.013 fF on tp and on tn, yet the model's block runs took 179 to 201 CPU s a corner against 142 to 154; the cause of the spread is not found and no time has been cut yet |
 <!-- end generated: status -->

@@ -542,16 +542,20 @@ does not see; the model puts the calibrated offset at about 0.23 LSB sigma
 at tt. Not fixed: it needs the calibration decision taken through the
 sampling network, with the inputs shorted, or a digital offset term.
 
-## 41. CI at the edge of its 45 minutes
+## 41. CI over its 45 minutes
 
 Two `.ci/run`s on clean clones of unchanged circuits, benches and logic on
 2026-12-26 took 42 min 21 s (302 CPU minutes) and 45 min 29 s (325 CPU
 minutes) on 8 cores; both passed, and the second was over the 45 minutes
-that CI may take. sar10's spec check took 2092 s and 2256 s of each. The
-CPU time grew with the wall time, so the cause is not contention alone;
-it was not found. No fix is made yet: the converter benches and the model's
-block runs, which take most of the spec check, are where time can be cut.
-The item stands in signoff/pending as ci_time.
+that CI may take. sar10's spec check took 2092 s and 2256 s of each. A third
+run that day, after the array's tap vias were enclosed (entry 42), took
+55 min 22 s (391 CPU minutes), 2705 s of it in sar10's spec check, and
+passed. Its extracted array differs from the one before only by 0.013 fF on
+tp and on tn, but the model's block runs took 179 to 201 CPU s a corner
+against 142 to 154. The CPU time grew with the wall time, so the cause is
+not contention alone; it was not found. No fix is made yet: the converter
+benches and the model's block runs, which take most of the spec check, are
+where time can be cut. The item stands in signoff/pending as ci_time.
 
 ## 42. TopVia2 of the array's tp and tn taps half off its TopMetal2
 
