@@ -292,7 +292,9 @@ signoff/pending until it exists.
        be shown for the drawn floorplan.
      - medium
      - Closed. The schematic lists the guard units as drawn.
-     - signoff/cdac.toml: zero DRC errors and an LVS match.
+     - signoff/cdac.toml: zero DRC errors and an LVS match. make kit-rules:
+       no via outside its metals, which the kit deck's TV2.d does not
+       measure (failures note, entry 42).
    * - R21
      - The sub-arrays sit at the array's top edge, so a linear gradient
        scales them against the main LSB.

@@ -2,8 +2,8 @@
 # kit_rules.py : latch-up tie reach, wide-line spacing and via landing counts
 # ----------------------------------------------------------------------------
 # Runs with python3 or $PYTHON_EXE, either of which must import klayout.db.
-# The kit's DRC deck checks a via's enclosure only where the via lies inside
-# its metal, so a via that runs past the metal's end is counted here.
+# The kit deck's TV2.d measures enclosure only on via edges inside the metal
+# and passes a via half past its metal's end, so such vias are counted here.
 import sys
 
 import klayout.db as db

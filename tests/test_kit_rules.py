@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import kit_rules  # noqa: E402
 
 SCRIPT = ROOT / "layout" / "kit_rules.py"
+LAYERS = {**kit_rules.METALS, **{name: spec for name, (spec, _, _) in kit_rules.VIAS.items()}}
 
 
 def write_gds(folder, shapes, name="t.gds"):
@@ -22,7 +23,7 @@ def write_gds(folder, shapes, name="t.gds"):
     layout.dbu = 0.001
     cell = layout.create_cell("top")
     for spec, x1, y1, x2, y2 in shapes:
-        spec = kit_rules.METALS.get(spec) or (kit_rules.VIAS[spec][0] if spec in kit_rules.VIAS else spec)
+        spec = LAYERS.get(spec, spec)
         cell.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
     path = folder / name
     layout.write(str(path))
