@@ -103,9 +103,9 @@ OPEN with only rows of `signoff/pending` open. The model rows come from the
 model of errors and noise (`model/`), whose parameters the model bench takes
 at each corner from its own block runs on the extracted array; its
 comparator noise is an estimate from .noise, because ngspice has no periodic
-noise analysis. A corner's model run took 183.5 to 207.8 CPU s in that run,
-of which 4.4 to 6.6 s is the model's 200 instances and the rest its block
-simulations, and the agree bench took 5480 CPU s for its 32 transistor
+noise analysis. A corner's model run took 258.6 to 276.6 CPU s in that run,
+of which 6.0 to 6.4 s is the model's 200 instances and the rest its block
+simulations, and the agree bench took 7768 CPU s for its 32 transistor
 conversions.
 
 | row              | limit             | result | bench, corners and view |
@@ -222,23 +222,24 @@ trim on 40 seeds a corner and the converter's start-up on 8 seeds), which
 fixed-seed mismatch samples. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which is not a sign-off. `.ci/run` installs what the tests use and calls
-`make test`. On clean clones with an empty HOME it passed three times on
-2026-12-26 on 8 cores, in 42 min 21 s (302 CPU minutes), 45 min 29 s (325
-CPU minutes) and, last, in 55 min 22 s (391 CPU minutes), over the 30
-minutes that CI aims at and, the second and third time, over its 45
-(`signoff/pending`, row ci_time). The last run is of the present sources;
-the first two ran an array whose extraction differed by 0.013 fF on tp and
-on tn, and fewer tests. In the first two runs 545 tests passed and in the
-last 558, and in each the two listed misses of
-`tests/test_model_transistors.py` failed as expected, `signoff/cdac.toml`
-and `signoff/sw_top.toml` ended SIGNOFF PASS, `signoff/sar10.toml` and
-`signoff/comparator.toml` SIGNOFF OPEN, and every planted fault was caught.
-The planted faults are two of the array's layout (cdac_yp_beside_tp,
-cdac_layout_no_term), the driver's (dac_driver_b8_narrow), the comparator's
-(comparator_pair_bulk), three of the logic (sar_logic_wrong_bit,
-sar_logic_redundant_weight, sar_logic_cal_direction), the top switches'
-(sw_top_main_half_width) and the comparator layout's
-(comparator_pair_order).
+`make test`. On clean clones with an empty HOME it passed four times on
+2026-12-26 and 2026-12-27 on 8 cores, in 42 min 21 s (302 CPU minutes), 45
+min 29 s (325 CPU minutes), 55 min 22 s (391 CPU minutes) and, last, in 66
+min 54 s (477 CPU minutes), over the 30 minutes that CI aims at and, from
+the second run on, over its 45 (`signoff/pending`, row ci_time). The last
+run is of the present sources. The third simulated the same circuits and
+gave the same figures in every row, and the first two ran an array whose
+extraction differed by 0.013 fF on tp and on tn, and fewer tests. In the
+first two runs 545 tests passed and in the last two 558, and in each the two
+listed misses of `tests/test_model_transistors.py` failed as expected,
+`signoff/cdac.toml` and `signoff/sw_top.toml` ended SIGNOFF PASS,
+`signoff/sar10.toml` and `signoff/comparator.toml` SIGNOFF OPEN, and every
+planted fault was caught. The planted faults are two of the array's layout
+(cdac_yp_beside_tp, cdac_layout_no_term), the driver's
+(dac_driver_b8_narrow), the comparator's (comparator_pair_bulk), three of
+the logic (sar_logic_wrong_bit, sar_logic_redundant_weight,
+sar_logic_cal_direction), the top switches' (sw_top_main_half_width) and the
+comparator layout's (comparator_pair_order).
 
 ## 5. Ports
 

@@ -259,5 +259,5 @@ The open items of signoff/pending are listed below with their reasons.
 | calibration | the offset calibration's transistor benches run outside CI (make calibration, calibration/sar10_calibration.toml, notes/calibration.md), because with them in CI the run took 55 minutes against 45 (failures note, entry 39); the run of 2026-12-25 (40 seeds a corner) misses at ff_hot trim_range 0.92 against 1.25 (seed 9), trim_residual 0.60 mV against 0.43 mV (seed 9) and trim_monotonic with 1 step back (seed 27), after three recorded attempts (entries 30 and 37: a six-bit trim whose step stays under 0.43 mV at tt spans at most about 8 mV at ff_hot, and a seventh bit is needed), and startup_codes 1 LSB against 0 on seed 2 of 8, from the offset that the comparator's calibration does not see (entry 40); the trim rows hold at tt, ss_cold and ss_hot and the start-up search is right on every seed; the drawn comparator is not simulated in the converter: extracted with its trim it decides in 47.3 ns at ss_cold against 40 ns (row cmp_decision of signoff/comparator.toml, pending) |
 | comparator:spec:cmp_decision | 47.3 ns at ss_cold and 42.0 ns at tt, 36.9 ns at ff_hot, worst at 0.45 V common mode (signoff run signoff/comparator.toml, extracted block with its trim, no mismatch, 2026-12-25 and again in the CI run of 2026-12-26) against 40 ns: the trim's 64 units a side and their wiring load fp and fn (failures note, entries 30, 33 and 36); the drawn comparator is therefore not taken into the converter |
 | sw_top_converter | the drawn top switches pass their own sign-off (signoff/sw_top.toml), but with their extraction in the converter hold_droop_diff read 0.066 LSB at ff_hot, 1.08 V, full scale against 0.05 LSB (0.033 LSB with their schematic, CI run of 2026-12-25; failures note, entry 38); the converter simulates their schematic until the cause at tn is found |
-| ci_time | .ci/run took 55 min 22 s on 8 cores (391 CPU minutes) on a clean clone on 2026-12-26 against 45, after 42 min 21 s (302 CPU minutes) and 45 min 29 s (325 CPU minutes) earlier that day, against an aim of 30 (failures note, entry 41); all three runs passed; the last simulated an array whose extraction differs from the run before only by 0.013 fF on tp and on tn, yet the model's block runs took 179 to 201 CPU s a corner against 142 to 154; the cause of the spread is not found and no time has been cut yet |
+| ci_time | .ci/run took 66 min 54 s on 8 cores (477 CPU minutes) on a clean clone on 2026-12-26 against 45 and an aim of 30, after 42 min 21 s (302 CPU minutes), 45 min 29 s (325) and 55 min 22 s (391) earlier that day (failures note, entry 41); all four runs passed; the last two simulated the same circuits and gave the same figures in every row, yet the model's block runs took 252 to 270 CPU s a corner in the last against 179 to 201 in the one before (142 to 154 in the first two), so the spread comes from the machine, not from the design; no time has been cut yet |
 <!-- end generated: status -->

@@ -552,10 +552,14 @@ run that day, after the array's tap vias were enclosed (entry 42), took
 55 min 22 s (391 CPU minutes), 2705 s of it in sar10's spec check, and
 passed. Its extracted array differs from the one before only by 0.013 fF on
 tp and on tn, but the model's block runs took 179 to 201 CPU s a corner
-against 142 to 154. The CPU time grew with the wall time, so the cause is
-not contention alone; it was not found. No fix is made yet: the converter
-benches and the model's block runs, which take most of the spec check, are
-where time can be cut. The item stands in signoff/pending as ci_time.
+against 142 to 154. A fourth run, of sources that differ from the third
+only in documents, a comment and a test's helper, took 66 min 54 s (477 CPU
+minutes, 3352 s in sar10's spec check) and gave the same figures in every
+row, with the model's block runs at 252 to 270 CPU s a corner. The same
+simulations thus take more CPU time from run to run, so the spread is the
+machine's, not the design's. No fix is made yet: the converter benches and
+the model's block runs, which take most of the spec check, are where time
+can be cut. The item stands in signoff/pending as ci_time.
 
 ## 42. TopVia2 of the array's tp and tn taps half off its TopMetal2
 
